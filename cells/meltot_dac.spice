@@ -148,9 +148,9 @@ xmbp5    dac5_buf  dac5_inv  vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=
 * ------------------------------------------------------------------------------
 * Code resistor, common-gate replica, floor
 * ------------------------------------------------------------------------------
-xrdac    vreg      vrep      vss     sky130_fd_pr__res_high_po_0p69 l=17.8 $ 8.9 kOhm, LSB 8.7 mV on in
-xmrep    vfloor    vfloor    vrep    vrep sky130_fd_pr__pfet_01v8_lvt w=25.2  l=0.5  ad=7.308  as=7.308  pd=50.98  ps=50.98  $ 63 uA at the common gate's 2.5 uA/um, own well
-xrfloor  vfloor    vss       vss     sky130_fd_pr__res_high_po_0p69 l=5.6  $ 3.2 kOhm, 0.2 V floor for boost
+xrdac    vreg      vrep      vss     sky130_fd_pr__res_high_po_0p69 l=19   $ 9.5 kOhm, LSB 9.3 mV on in
+xrmargin vrep      vmrep     vss     sky130_fd_pr__res_high_po_0p69 l=3.4  $ 1.9 kOhm, 0.12 V across the common gate at code 0
+xmrep    vmrep     vmrep     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.5  ad=7.308  as=7.308  pd=50.98  ps=50.98  $ mirror master at 63 uA, its density
 
 * ------------------------------------------------------------------------------
 * Reference filter

@@ -16,20 +16,27 @@ xcfn    nbf  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 1 kHz
 * Input branch: bias source, common gate, mirror master
 * ------------------------------------------------------------------------------
 xmbias  in   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=480 l=2   nf=16 ad=69.6 as=74.0 pd=512 ps=544 $ 60 units, 600 uA; L=2 keeps the code drift small
-xmcg    mg   cg   in   in   sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=16 ad=34.8 as=37.1 pd=272 ps=289 $ 2.5 uA/um, gm near 5 mS; own well on in, so no body effect
+xmcg    mg   cg   in   in   sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=16 ad=69.6 as=74.0 pd=512 ps=544 $ 1.25 uA/um, gm near 6.5 mS; own well on in, so no body effect
 xmmst   mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=16 ad=34.8 as=37.1 pd=272 ps=289 $ master, Vgs near 0.59 V, below the common gate's drain limit at code 0
 
 * ------------------------------------------------------------------------------
-* Booster: NMOS pair on in and vreg, mirror load, follower to the gate
+* Booster: NMOS pair on in and vreg, mirror load, PMOS output stage
 * ------------------------------------------------------------------------------
-xmbt    btail nbf vss  vss  sky130_fd_pr__nfet_01v8     w=32  l=2              ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 4 units, 40 uA tail
-xmbin   bout in   btail vss sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5            ad=4.64 as=4.64 pd=32.6 ps=32.6 $ in side drives the output, inverting
-xmbref  bdio vreg btail vss sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5            ad=4.64 as=4.64 pd=32.6 ps=32.6 $ reference side
-xmbld   bdio bdio vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5            ad=2.32 as=2.32 pd=16.6 ps=16.6 $ mirror diode
-xmblo   bout bdio vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5            ad=2.32 as=2.32 pd=16.6 ps=16.6 $ mirror output
-xcbc    bout vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                        $ 1 pF dominant pole: loop unity gain near 35 MHz, 72 deg
-xmbf    vdd  bout boost vss sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15           ad=11.6 as=11.6 pd=80.6 ps=80.6 $ follower drives the large common-gate gate
-xmbfs   boost nbf vss  vss  sky130_fd_pr__nfet_01v8     w=80  l=2              ad=23.2 as=23.2 pd=161  ps=161  $ 10 units, 100 uA; boost can fall to 0.15 V
+* The PMOS common-source output reaches from 0.12 V to vdd - 0.2 V, which the
+* common-gate gate needs over the DAC window: a follower's Vgs left no room at
+* code 63 at ss_hot. in sits on the diode side, so the output stage inverts.
+* Its load is mostly a resistor, because a current sink's noise on the gate
+* of the common gate reached vt near the input resonance (100 to 200 MHz).
+xmbt    btail nbf vss  vss  sky130_fd_pr__nfet_01v8     w=96  l=2              ad=27.8 as=27.8 pd=194  ps=194  $ 12 units, 120 uA tail
+xmbin   bdio in   btail vss sky130_fd_pr__nfet_01v8_lvt w=48  l=0.5            ad=13.9 as=13.9 pd=97.2 ps=97.2 $ gm near 1 mS, series noise under 5 nV/rtHz
+xmbref  bout vreg btail vss sky130_fd_pr__nfet_01v8_lvt w=48  l=0.5            ad=13.9 as=13.9 pd=97.2 ps=97.2 $ matched to xmbin
+xmbld   bdio bdio vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=24  l=0.5            ad=6.96 as=6.96 pd=48.6 ps=48.6 $ mirror diode, 2.5 uA/um
+xmblo   bout bdio vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=24  l=0.5            ad=6.96 as=6.96 pd=48.6 ps=48.6 $ mirror output
+xmbo    boost bout vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5            ad=46.4 as=46.4 pd=322  ps=322  $ 400 uA near code 32, at the mirror's density there
+xrbos   boost vss  vss      sky130_fd_pr__res_high_po_1p41 l=5.3                                               $ 1.5 kOhm load, a quarter of the current noise of a sink
+xmbos   boost nbf vss  vss  sky130_fd_pr__nfet_01v8     w=80  l=2              ad=23.2 as=23.2 pd=161  ps=161  $ 10 units, 100 uA keep the stage fast at code 0
+xrbz    bout  bz   vss      sky130_fd_pr__res_high_po_0p69 l=1                                                 $ Miller zero; longer lets the input resonance peak
+xcbc    bz    boost         sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                             $ 2 pF Miller capacitor
 
 * ------------------------------------------------------------------------------
 * Timing copy and transimpedance load

@@ -51,7 +51,8 @@ def phase_margin(frequency, t):
     """Phase margin in degrees and unity-gain frequency in Hz.
 
     The margin is 180 + arg(T) where |T| first falls through 1, with the
-    phase unwrapped from the lowest frequency.
+    phase unwrapped from the lowest frequency and the margin taken modulo 360
+    into [-180, 180).
     """
     frequency = np.asarray(frequency, dtype=float)
     t = np.asarray(t, dtype=complex)
@@ -87,7 +88,11 @@ def phase_margin(frequency, t):
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     unity = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(180 + crossing_phase), float(unity)
+
+    # A sharp resonance below the crossing (the bias rail filter against the
+    # bias source's gate) can turn the unwrapped phase by a whole turn.
+    margin = (180 + crossing_phase + 180) % 360 - 180
+    return float(margin), float(unity)
 
 
 # ------------------------------------------------------------------------------

@@ -134,6 +134,18 @@ def test_phase_is_unwrapped_past_minus_180():
     assert margin == pytest.approx(180 + math.degrees(np.unwrap(np.angle(t))[index]), abs=1.0)
 
 
+@pytest.mark.parametrize("turn", [360.0, -360.0])
+def test_whole_turn_before_crossing_is_dropped(turn):
+    # a resonance near 100 kHz that turns the phase by a whole turn either way
+    t = two_pole(1000, 1e5, 2e7)
+    step = np.where(FREQUENCY > 1e5, np.exp(1j * np.radians(turn) * np.clip(np.log10(FREQUENCY / 1e5) * 5, 0, 1)), 1)
+    plain, unity = phase_margin(FREQUENCY, t)
+    turned, turned_unity = phase_margin(FREQUENCY, t * step)
+    assert turned == pytest.approx(plain, abs=1e-6)
+    assert turned_unity == pytest.approx(unity, rel=1e-9)
+    assert 0 < plain < 90
+
+
 def notched(first_margin, second_margin):
     """|T| falls through 1 at 1 MHz, rises, and falls again at 100 MHz."""
     magnitude = np.interp(np.log10(FREQUENCY), [3, 6, 6.5, 7, 8, 11], [2, 0, -0.5, 0.3, 0, -2])
