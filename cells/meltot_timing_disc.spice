@@ -12,8 +12,16 @@
 * Resistor loads keep the low-Vt PMOS mismatch out of the offset. vt sits
 * about 0.7 V below vdd at every corner, which leaves no room for a PMOS pair.
 xmt1     tail1     nb        vss     vss  sky130_fd_pr__nfet_01v8     w=64    l=2    ad=18.56  as=18.56  pd=128.6  ps=128.6  $ 8 units, 80 uA
-xmin     out1a     vt        tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ WL=16, 1.9 mV pair sigma, about 70 fF on vt
-xmref    out1b     vth_t     tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to xmin
+* The pair is four units a side, separate instances so that each unit draws
+* its own mismatch, placed ABBA / BAAB common-centroid in the layout.
+xmin1    out1a     vt        tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 4 x WL=6 a side: 1.8 mV pair sigma, about 105 fF on vt
+xmin2    out1a     vt        tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmin3    out1a     vt        tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmin4    out1a     vt        tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmref1   out1b     vth_t     tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  $ matched to xmin1 to xmin4
+xmref2   out1b     vth_t     tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmref3   out1b     vth_t     tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmref4   out1b     vth_t     tail1   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
 xrla     vdd       out1a     vss     sky130_fd_pr__res_high_po_0p69 l=36 $ 17.5 kOhm, 0.7 V drop at 40 uA
 xrlb     vdd       out1b     vss     sky130_fd_pr__res_high_po_0p69 l=36 $ matched to xrla
 
