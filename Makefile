@@ -2,11 +2,12 @@
 # Makefile  Simulation, tests and sign-off of meltot
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIGS := signoff/meltot.toml
-BUILD   := build
+PYTHON        ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS       := signoff/core.toml signoff/meltot.toml
+BUILD         := build
 
-.PHONY: all sim test signoff check clean
+.PHONY: all sim test layout layout-png signoff check clean
 
 all: check
 
@@ -20,7 +21,14 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# GDS of the drawn core blocks; the KLayout Python module draws them
+layout:
+	$(LAYOUT_PYTHON) layout/draw_core.py --out $(BUILD)/layout
+
+layout-png:
+	$(LAYOUT_PYTHON) layout/draw_core.py --out $(BUILD)/layout --png doc/timing_disc_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
