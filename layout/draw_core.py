@@ -402,6 +402,7 @@ def draw_timing_disc(c):
     x_out1a = snap(x_of(rows[0][-1][1].diff) + 0.4)
     x_tail1 = snap((x_of(rows[0][2][1].diff) + x_of(rows[0][3][1].diff)) / 2)
     track_y = {}
+    landings = {y_vt: [], y_vth: []}
     for row, units in enumerate(rows):
         place = (lambda k: units[0][1].diff.bottom + TRACK[k]) if row == 0 else \
                 (lambda k: units[0][1].diff.top - TRACK[k])
@@ -424,13 +425,13 @@ def draw_timing_disc(c):
             y_track = y_vt if kind == "a" else y_vth
             c.vwire("met1", x_stub, y_of(unit.gate), y_track, M1_WIRE)
             c.via1(x_stub, y_track)
-            ends.setdefault(kind, []).append(x_stub)
+            landings[y_track].append(x_stub)
         for net in ("tail1", "out1a", "out1b"):
             c.hwire("met2", ys[net], min(ends[net]), max(ends[net]), M2_WIRE)
         for net, x_spine in (("tail1", x_tail1), ("out1a", x_out1a), ("out1b", x_out1b)):
             c.via2(x_spine, ys[net])
-        for kind, y_track in (("a", y_vt), ("b", y_vth)):
-            c.hwire("met2", y_track, 0.0, max(ends[kind]), M2_WIRE)
+    for y_track, stubs in landings.items():
+        c.hwire("met2", y_track, 0.0, max(stubs), M2_WIRE)
     c.label("vt", "met2", 0.25, y_vt)
     c.label("vth_t", "met2", 0.25, y_vth)
 
