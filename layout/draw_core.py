@@ -610,7 +610,7 @@ def build(name, folder):
     return path
 
 
-def render(gds, png, width=900):
+def render(gds, png, width=800):
     """PNG of a block in the kit's layer colours, all levels flattened."""
     import klayout.lay as lay
 
