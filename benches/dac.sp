@@ -7,11 +7,8 @@
 .param vdd=1.8 code=0 range_level=0 threshold=0 settled=1
 
 * the blocks that set the input terminal
-xbias   vdd 0 ibias nb pb                                   meltot_bias
-xinput  vdd 0 in vreg boost boost mg vt nb pb               meltot_input_stage
-xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
-xsipm   in cathode fired meltot_sipm nfired=1
-vcath   cathode 0 31.81
+.include front_end.spice
+vloop   boost cg 0
 
 .control
 set wr_singlescale

@@ -11,9 +11,7 @@
 * ------------------------------------------------------------------------------
 * Channel blocks, with the booster output and the common-gate gate apart
 * ------------------------------------------------------------------------------
-xbias   vdd 0 ibias nb pb                                   meltot_bias
-xinput  vdd 0 in vreg boost cg mg vt nb pb                  meltot_input_stage
-xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
+.include front_end.spice
 xtdisc  vdd 0 vt vth_t t_out nb pb                          meltot_timing_disc
 xtload  t_out vdd 0 meltot_output_load
 
@@ -23,8 +21,6 @@ xtload  t_out vdd 0 meltot_output_load
 xcopyl  copy mg 0 0   sky130_fd_pr__nfet_01v8_lvt w=30   l=0.5 nf=8 ad=4.35  as=5.44  pd=32.3 ps=40.4
 xcopyh  copy mg 0 0   sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5      ad=1.087 as=1.087 pd=8.08 ps=8.08
 vcopy   copy 0 0.48
-xsipm   in cathode fired meltot_sipm nfired=1
-vcath   cathode 0 31.81
 
 * Tian probe at the booster output: series voltage, then injected current
 vprobe  boost cg dc 0 ac {probe_v}

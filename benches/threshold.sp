@@ -9,12 +9,9 @@
 * ------------------------------------------------------------------------------
 * The blocks that set idle vt
 * ------------------------------------------------------------------------------
-xbias   vdd 0 ibias nb pb                                   meltot_bias
-xinput  vdd 0 in vreg boost boost mg vt nb pb               meltot_input_stage
-xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
+.include front_end.spice
+vloop   boost cg 0
 xtdisc  vdd 0 vt vth_t t_out nb pb                          meltot_timing_disc
-xsipm   in cathode fired meltot_sipm nfired=1
-vcath   cathode 0 31.81
 
 * A threshold set once must stay valid while the code, the supply (5 % about
 * the corner's, within 1.62 to 1.98 V) and the temperature move.

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include meltot_bias.spice
+.include meltot_input_bias.spice
 .include meltot_input_stage.spice
 .include meltot_dac.spice
 .include meltot_timing_disc.spice
@@ -12,7 +13,8 @@
 .subckt meltot_channel vdd vss in ibias vth_t vth_e range dac0 dac1 dac2 dac3 dac4 dac5 t_out e_out
 
 xbias   vdd vss ibias nb pb                                   meltot_bias
-xinput  vdd vss in vreg boost boost mg vt nb pb               meltot_input_stage
+xinbias vdd vss nb pb nbf pbf vt                              meltot_input_bias
+xinput  vdd vss in vreg boost boost mg vt nbf pbf pb          meltot_input_stage
 xdac    vdd vss dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
 xtdisc  vdd vss vt vth_t t_out nb pb                          meltot_timing_disc
 xepath  vdd vss mg range vth_e e_out vint dsense dref nb pb   meltot_energy_path
