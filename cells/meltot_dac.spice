@@ -146,10 +146,10 @@ xmbn5    dac5_buf  dac5_inv  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=
 xmbp5    dac5_buf  dac5_inv  vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ minimum inverter
 
 * ------------------------------------------------------------------------------
-* Code resistor, common-gate replica, floor
+* Code resistor, margin and mirror-master replica
 * ------------------------------------------------------------------------------
-xrdac    vreg      vrep      vss     sky130_fd_pr__res_high_po_0p69 l=19   $ 9.5 kOhm, LSB 9.3 mV on in
-xrmargin vrep      vmrep     vss     sky130_fd_pr__res_high_po_0p69 l=3.4  $ 1.9 kOhm, 0.12 V across the common gate at code 0
+xrdac    vreg      vrep      vss     sky130_fd_pr__res_high_po_2p85 l=80   $ 9.3 kOhm, LSB 9.4 mV on in
+xrmargin vrep      vmrep     vss     sky130_fd_pr__res_high_po_1p41 l=7.9  $ 2.1 kOhm, 0.13 V across the common gate at code 0
 xmrep    vmrep     vmrep     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.5  ad=7.308  as=7.308  pd=50.98  ps=50.98  $ mirror master at 63 uA, its density
 
 * ------------------------------------------------------------------------------
