@@ -2,7 +2,7 @@
 meltot design notes
 ==================================
 
-Each note records a design failure met while building the first cut, with its
+Each note records a design failure met while building the channel, with its
 cause and its fix. Every figure is from the schematic, simulated with ngspice
 on the sky130A models: block decks run while designing (at tt, 1.8 V and
 27 C, unless the note names a corner), or the project's benches run by
@@ -87,6 +87,161 @@ low, and an 80 nA amplifier then slewed the 2 pF at 40 mV/us. At ff_hot
 ``vt`` was still falling 32 us after power-up, by 13 mV over the next 3 us,
 which let a quarter pixel fire ``t_out``. The amplifier now runs at about
 250 nA, and its reference takes its current from the filtered PMOS rail.
+
+1.9 Noise at the timing node at the hot corners
+------------------------------------------------
+
+The first cut missed jitter_160fc at ss_hot (111 ps) and ff_hot (118 ps).
+The table gives each device's share of the rms noise at ``vt`` over 10 kHz
+to 10 GHz, from ``noise v(xchan.vt) inoise dec 10 10k 10G 1`` on the jitter
+bench's own deck (the per-device totals of the ``noise2`` plot), schematic,
+code 32, before and after the changes of notes 1.10 to 1.14. Devices under
+2 % are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Device
+     - First cut ss_hot
+     - First cut ff_hot
+     - Now ss_hot
+     - Now ff_hot
+   * - timing copy ``xmtc``
+     - 0.75 mV
+     - 0.75 mV
+     - 0.76 mV
+     - 0.75 mV
+   * - mirror master ``xmmst``
+     - 0.67 mV
+     - 0.66 mV
+     - 0.67 mV
+     - 0.65 mV
+   * - booster pair ``xmbin``, ``xmbref``
+     - 0.64 mV
+     - 0.69 mV
+     - 0.92 mV
+     - 0.73 mV
+   * - follower ``xmbf`` and its sink ``xmbfs``
+     - 0.62 mV
+     - 0.59 mV
+     -
+     -
+   * - output stage ``xmbo`` and its sink ``xmbos``
+     -
+     -
+     - 0.64 mV
+     - 0.55 mV
+   * - booster mirror load ``xmbld``, ``xmblo``
+     - 0.33 mV
+     - 0.35 mV
+     - 0.48 mV
+     - 0.37 mV
+   * - common gate ``xmcg``
+     - 0.30 mV
+     - 0.30 mV
+     - 0.31 mV
+     - 0.31 mV
+   * - total
+     - 1.53 mV
+     - 1.54 mV
+     - 1.87 mV
+     - 1.66 mV
+
+The mirror (master and timing copy) and the booster share the noise about
+equally, and the common gate's own channel noise is small. The noise hardly
+changed, but the slope at the 80 fC level doubled (13.9 to 27.3 mV/ns at
+ss_hot, 13.1 to 25.3 mV/ns at ff_hot, jitter bench), because the input now
+stays low in impedance up to the SiPM's fast charge: 95 to 115 Ohm at
+100 MHz against 208 Ohm before (block deck of the input stage, DAC and
+timing discriminator, ss_hot, code 32).
+
+1.10 Slope held by the common gate's 1/gm
+-----------------------------------------
+
+Above the booster's unity gain (35 MHz in the first cut) the input is the
+common gate's 1/gm, about 200 Ohm, and one pixel's fast charge rises on the
+SiPM's 8 pF with a time constant near 1.6 ns. The common gate was moved into
+moderate inversion (W = 480 um, L = 0.35 um, 1.25 uA/um at the same 600 uA),
+which raised its gm from 4.7 to 6.3 mS at ss_hot, and the booster was made
+three times stronger (120 uA tail, W = 48 um pair). On a block deck at
+ss_hot, code 32, jitter went from 116 ps to 93 ps with the wider common gate
+and to 80 ps with the stronger booster.
+
+1.11 Follower closed the top of the input window
+------------------------------------------------
+
+With the wider common gate, ``in`` = 1.43 V at code 63 at ss_hot needed the
+common-gate gate at 1.03 V, and the NMOS follower (Vgs 0.69 V with body
+effect) needed its gate at 1.72 V, above the supply. The booster railed, the
+loop opened and the input impedance reached 110 Ohm (block deck, ss_hot,
+code 63). The follower was replaced by a PMOS common-source output stage with
+Miller compensation, whose output reaches from 0.12 V to vdd - 0.2 V. ``in``
+now sits on the diode side of the first stage, because the output stage
+inverts.
+
+1.12 Code-0 level below the mirror
+----------------------------------
+
+The code-0 level came from a replica of the common gate's source-gate
+voltage plus a 0.2 V floor. In moderate inversion that voltage fell to
+0.27 V at ff_hot, so ``in`` at code 0 (0.47 V) sat below ``mg`` (0.54 V) and
+the common gate left saturation. What the common gate needs is room above its
+drain, so the code-0 level is now an NMOS replica of the mirror master at its
+current density plus 63 uA through 2.1 kOhm, about 0.13 V above ``mg`` at
+every corner. The booster's output stage reaches the gate voltage that this
+asks for at the bottom of the window (0.12 V at ss_cold, code 0).
+
+1.13 Output-stage sink noise near the input resonance
+-----------------------------------------------------
+
+The regulated input is inductive below the loop's unity gain and resonates
+with the SiPM's 8 pF near 100 to 200 MHz. A 200 uA current sink at the
+booster output put 1.2 mV rms on ``vt`` through that resonance, and doubling
+the output stage did not lower it (block decks, ff_hot and ss_hot, code 32).
+The output stage is now loaded by a 1.5 kOhm resistor in parallel with a
+100 uA sink, which keeps the stage fast at code 0 and lowers that share to
+0.4 mV. A 2 pF capacitor from the output to vdd also lowered the noise, but
+slowed the input so much that jitter rose to 119 ps, and a 0.5 to 1 pF
+capacitor on ``vt`` did the same.
+
+1.14 Miller zero resistor needed
+--------------------------------
+
+With the nulling resistor removed from the Miller network, the slope at the
+80 fC level fell from 29.5 to 16 mV/ns at tt and jitter rose from 52 to
+92 ps (block deck, code 32), because the output stage no longer held its
+impedance low near the input resonance. A short res_high_po (l = 1 um,
+about 0.6 kOhm) is in series with the 2 pF. Jitter stays within 2 ps for
+0.35 to 1 um and rises by 5 ps at 2 um.
+
+1.15 Phase margin read as 446 degrees
+-------------------------------------
+
+The loop gain of the new input stage has a sharp resonance near 170 kHz,
+where the filtered bias rail of the bias source (100 kOhm against about 8 pF
+of gate capacitance) meets the loop. Its phase turns by a whole turn there,
+so the unwrapped phase at the crossing read 266 degrees at code 63 and the
+margin 446 degrees. A 40 us transient with a 5 uA step into ``in`` rings
+neither at 170 kHz nor at the crossing (block deck, tt, code 63). The margin
+is now taken modulo 360 degrees into [-180, 180), with a test of a loop whose
+phase turns a whole turn either way. The rail filter comments claimed a pole
+near 1 kHz. 100 kOhm and 1.8 pF put it near 0.9 MHz, and the gates on the
+rail bring it near 0.2 MHz.
+
+1.16 DAC span at the low resistor corner
+----------------------------------------
+
+The span follows the res_high_po corner and its temperature coefficient,
+because the unit current comes from the ideal 10 uA bias. It read 0.487 V at
+ff_cold with the first-cut resistor (dac bench). The DAC resistor was raised
+to 9.3 kOhm (2.85 um wide), which gives 0.516 V at ff_cold and 0.660 V at
+ss_hot. At ss_hot the window from the code-0 level (0.740 V) to vdd - 0.2 V
+is 0.680 V, so ``in`` at code 63 keeps 20 mV of headroom there (zin bench).
+The 20 mismatch samples at tt spread the span by 25 mV (one sigma), mostly
+through the bias mirrors that set the unit current, so at ss_hot a sample
+one sigma high would reach the bias source's limit. Only tt is run with
+mismatch.
 
 2 DAC and timing discriminator
 ==============================
