@@ -37,28 +37,28 @@ def table(config, values):
     measured = defaultdict(list)
     with open(values, newline="") as stream:
         for entry in csv.DictReader(stream):
-            measured[entry["row"]].append((entry["where"], float(entry["value"])))
+            measured[entry["row"]].append((entry["where"], float(entry["value"]), entry["netlist"]))
 
-    lines = ["| Row | Limit | tt | Worst (where) | Bench | Status |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | Worst (where) | View | Bench | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows(config):
         name, bench = row["name"], row["figure"].split(".")[0]
         found = measured.get(name, [])
         if not found:
             status = "no value at every corner" if bench in known else "not built"
-            lines.append(f"| {name} | {limit(row)} | | | {bench} | {status} |")
+            lines.append(f"| {name} | {limit(row)} | | | | {bench} | {status} |")
             continue
 
         def margin(value):
             bars = [value - row["min"]] if "min" in row else []
             return min(bars + ([row["max"] - value] if "max" in row else []))
 
-        where, worst = min(found, key=lambda pair: margin(pair[1]))
-        typical = [value for place, value in found if place == "tt"]
+        where, worst, view = min(found, key=lambda entry: margin(entry[1]))
+        typical = [value for place, value, _ in found if place == "tt"]
         typical_text = f"{min(typical, key=margin):.4g}" if typical else ""
         status = "met" if margin(worst) >= 0 else "missed"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {name} | {limit(row)} | {typical_text} | {worst:.4g} ({where}) | {bench} | {status} |")
+        lines.append(f"| {name} | {limit(row)} | {typical_text} | {worst:.4g} ({where}) | {view} | {bench} | {status} |")
     return "\n".join(lines)
 
 
