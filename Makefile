@@ -15,7 +15,7 @@ all: check
 sim:
 	mkdir -p $(BUILD)/sim
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/sim/.spiceinit
-	cd $(BUILD)/sim && ngspice -b ../../benches/sim.sp > sim.log 2>&1 || (tail -20 sim.log; exit 1)
+	cd $(BUILD)/sim && ngspice -b -D first_pixels=1 ../../benches/channel.sp > sim.log 2>&1 || (tail -20 sim.log; exit 1)
 	SIGNOFF_DIR=$(BUILD)/sim $(PYTHON) -m meltot.post sim
 
 test:

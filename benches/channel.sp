@@ -6,11 +6,12 @@
 .include harness.spice
 
 .param vdd=1.8 code=32 range_level=0 threshold=0 settled=0
-.param level_run=1
+.param level_run=1 first_pixels=10
 
-* 80 fC for the level, then 1.6 pC and 8 pC fired at once
+* 80 fC for the level, then 1.6 pC and 8 pC fired at once. make sim fires
+* one pixel first instead (ngspice -D first_pixels=1).
 xlevel  cathode fired meltot_fire_once n={0.5*level_run}    t0=32u
-xsmall  cathode fired meltot_fire_once n={10*(1-level_run)} t0=32u
+xsmall  cathode fired meltot_fire_once n={first_pixels*(1-level_run)} t0=32u
 xlarge  cathode fired meltot_fire_once n={50*(1-level_run)} t0=35u
 * marker for the post-processing, through 0.5 V at each avalanche
 vmark   mark 0 pwl(0 0 31.9995u 0 32.0005u 1 32.1u 1 32.101u 0 34.9995u 0 35.0005u 1 35.1u 1 35.101u 0)
@@ -19,6 +20,9 @@ rmark   mark 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+if $?first_pixels
+  alterparam first_pixels = $first_pixels
+end
 
 * level of 80 fC
 tran 0.05n 32.5u 0 1n
@@ -27,7 +31,7 @@ alterparam threshold = $&vt_level
 alterparam level_run = 0
 reset
 
-* ToT near 1.3 and 6.7 us; 1 us after the second the channel must be idle
+* ToT near 1 and 5 us; 1 us after the second the channel must be idle
 tran 0.1n 44u 0 2n
 wrdata channel.txt v(t_out) v(e_out) v(in) v(mark)
 .endc

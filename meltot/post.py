@@ -96,7 +96,7 @@ def channel():
 
 
 def sim():
-    table = read("sim.txt", ["time", "v(t_out)", "v(e_out)", "v(in)", "v(mark)"])
+    table = read("channel.txt", ["time", "v(t_out)", "v(e_out)", "v(in)", "v(mark)"])
     for (start, stop), label in zip(windows(table), ("one pixel", "8 pC")):
         rises = edges.crossings(table["time"], table["v(t_out)"], supply() / 2, "rise")
         rises = rises[(rises >= start) & (rises < stop)]

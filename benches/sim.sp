@@ -1,34 +1,0 @@
-* meltot demonstration: one pixel and one 8 pC pulse at tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/meltot_channel.spice
-.include sipm.spice
-.include fixture.spice
-.include harness.spice
-
-.param vdd=1.8 code=32 range_level=0 threshold=0 settled=0
-.param level_run=1
-
-* 80 fC for the level, then one pixel and 8 pC fired at once
-xlevel  cathode fired meltot_fire_once n={0.5*level_run}    t0=32u
-xsmall  cathode fired meltot_fire_once n={1*(1-level_run)}  t0=32u
-xlarge  cathode fired meltot_fire_once n={50*(1-level_run)} t0=35u
-* marker for the post-processing, through 0.5 V at each avalanche
-vmark   mark 0 pwl(0 0 31.9995u 0 32.0005u 1 32.1u 1 32.101u 0 34.9995u 0 35.0005u 1 35.1u 1 35.101u 0)
-rmark   mark 0 1meg
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* level of 80 fC
-tran 0.05n 32.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=32u to=32.2u
-alterparam threshold = $&vt_level
-alterparam level_run = 0
-reset
-
-* ToT near 0.13 and 6.7 us
-tran 0.1n 44u 0 2n
-wrdata sim.txt v(t_out) v(e_out) v(in) v(mark)
-.endc
-.end
