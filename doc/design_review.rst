@@ -127,3 +127,56 @@ The table lists every finding that held for the plan.
      - ``energy`` bench: ``e_out`` at idle and at the smallest charge in
        both ranges, at every corner and over 10 mismatch samples
        (``energy_decision``, ``energy_decision_mismatch``)
+
+3 Review of the first cut
+=========================
+
+The first cut of the whole channel was reviewed after it landed: its
+netlists were read, the channel, ToT and loop waveforms were plotted, and
+the continuous-integration run was repeated on a clean clone. The findings
+below were measured on the schematic. Each names the run that now covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Jitter at one pixel missed at the hot corners before any layout
+       parasitic: 111 ps at ss_hot and 118 ps at ff_hot. Above the
+       booster's 35 MHz unity gain the input is the common gate's 1/gm,
+       about 200 Ohm, so one pixel rises with a time constant near 1.6 ns
+       on the SiPM's 8 pF.
+     - high
+     - Noise breakdown by device at ss_hot and ff_hot (design notes 1.9).
+       Common gate in moderate inversion, a two-stage booster three times
+       stronger, a resistor-loaded output stage. The slope at the 80 fC
+       level doubled, and the schematic gives 45 to 68 ps at the five
+       corners.
+     - ``jitter`` at every corner, judged on the extracted input stage and
+       timing discriminator
+   * - F2
+     - The input window was too narrow at both ends of the DAC range: the
+       input impedance at 10 MHz read 91 Ohm at ss_hot code 63 and
+       83 Ohm at ff_hot code 0, and ``in`` reached vdd - 0.16 V at ss_cold
+       code 63. The follower's gate-source voltage left no room at the top
+       and the booster's sinks none at the bottom.
+     - high
+     - PMOS common-source output stage reaching 0.12 V to vdd - 0.2 V;
+       code-0 level from a replica of the mirror master plus 0.13 V, so the
+       window starts where the common gate needs it.
+     - ``zin`` (``zin_10meg`` at codes 0, 32 and 63, ``input_headroom``,
+       ``input_headroom_mismatch``) at every corner
+   * - F6
+     - The DAC span was 0.514 V in its worst mismatch sample at tt and
+       0.487 V at ff_cold, where res_high_po is at its low corner.
+     - medium
+     - DAC resistor raised to 9.3 kOhm, 2.85 um wide, which the new code-0
+       level leaves room for at ss_hot.
+     - ``dac`` at every corner (``dac_span_corners``) and its 20 mismatch
+       samples
