@@ -7,9 +7,17 @@
 * ------------------------------------------------------------------------------
 * Input branch: bias source, common gate, mirror master
 * ------------------------------------------------------------------------------
-xmbias  in   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=480 l=2   nf=16 ad=69.6 as=74.0 pd=512 ps=544 $ 60 units, 600 uA; L=2 keeps the code drift small
+xmbias1 in   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=240 l=2   nf=8  ad=34.8 as=37.0 pd=256 ps=272 $ 60 units in two halves, 600 uA; L=2 keeps the code drift small
+xmbias2 in   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=240 l=2   nf=8  ad=34.8 as=37.0 pd=256 ps=272
 xmcg    mg   cg   in   in   sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=16 ad=69.6 as=74.0 pd=512 ps=544 $ 1.25 uA/um, gm near 6.5 mS; own well on in, so no body effect
-xmmst   mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=16 ad=34.8 as=37.1 pd=272 ps=289 $ master, Vgs near 0.59 V, below the common gate's drain limit at code 0
+xmmst1  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1 $ master, 8 units interleaved with the copy; Vgs near 0.59 V, below the common gate's drain limit at code 0
+xmmst2  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmmst3  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmmst4  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmmst5  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmmst6  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmmst7  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmmst8  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
 
 * ------------------------------------------------------------------------------
 * Booster: NMOS pair on in and vreg, mirror load, PMOS output stage
@@ -28,12 +36,22 @@ xmbo    boost bout vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5            a
 xrbos   boost vss  vss      sky130_fd_pr__res_high_po_1p41 l=5.3                                               $ 1.5 kOhm load, a quarter of the current noise of a sink
 xmbos   boost nbf vss  vss  sky130_fd_pr__nfet_01v8     w=80  l=2              ad=23.2 as=23.2 pd=161  ps=161  $ 10 units, 100 uA keep the stage fast at code 0
 xrbz    bout  bz   vss      sky130_fd_pr__res_high_po_0p69 l=1                                                 $ Miller zero; longer lets the input resonance peak
-xcbc    bz    boost         sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                             $ 2 pF Miller capacitor
+xcbc1   bz    boost         sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                                         $ 2 pF Miller capacitor in four units, the area of a 31 um square
+xcbc2   bz    boost         sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcbc3   bz    boost         sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcbc4   bz    boost         sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * ------------------------------------------------------------------------------
 * Timing copy and transimpedance load
 * ------------------------------------------------------------------------------
-xmtc    tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=16 ad=34.8 as=37.1 pd=272 ps=289 $ 1:1 copy of the master
+xmtc1   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1 $ 1:1 copy of the master, 8 units
+xmtc2   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmtc3   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmtc4   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmtc5   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmtc6   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmtc7   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
+xmtc8   tcd  mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
 xmtk    vt   ncas tcd  vss  sky130_fd_pr__nfet_01v8_lvt w=60  l=0.15 nf=4  ad=8.7  as=13.1 pd=64  ps=96  $ cascode, keeps vt swings off the master gate; small, so vt stays fast
 xmkb    ncas ncas vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=4              ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias, about 1.2 V at 10 uA
 xmkp    ncas pb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2              ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1 unit
