@@ -26,7 +26,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/draw_core.py --out $(BUILD)/layout
 
 layout-png:
-	$(LAYOUT_PYTHON) layout/draw_core.py --out $(BUILD)/layout --png doc/timing_disc_layout.png
+	$(LAYOUT_PYTHON) layout/draw_core.py --out $(BUILD)/layout --png doc
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -23,6 +23,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "via3": (70, 44), "met4": (71, 20),
     "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16),
 }
 
@@ -35,6 +36,7 @@ IMPLANT_OVER = 0.125
 WELL_OVER    = 0.18
 VIA1_PAD     = (0.26, 0.32)    # 0.055 and 0.085 enclosure of a 0.15 via
 VIA2_PAD     = 0.40
+VIA3_PAD     = 0.50
 M1_WIRE      = 0.23
 M2_WIRE      = 0.32
 M3_WIRE      = 0.40
@@ -70,6 +72,11 @@ def mos(device, width, length, fingers=1):
 def resistor_array(device, length, count):
     """Parallel kit resistor strips without a guard ring."""
     return (f"sky130_fd_pr__{device}", {"l": length, "nx": count, "guard": 0})
+
+
+def mim(width, length):
+    """Kit MIM capacitor on metal 3, one unit."""
+    return ("sky130_fd_pr__cap_mim_m3_1", {"w": width, "l": length})
 
 
 def generate_devices(devices, folder):
@@ -172,6 +179,12 @@ class Canvas:
         for layer in ("met2", "met3"):
             self.box(layer, x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
 
+    def via3(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        for layer in ("met3", "met4"):
+            self.box(layer, x - VIA3_PAD / 2, y - VIA3_PAD / 2, x + VIA3_PAD / 2, y + VIA3_PAD / 2)
+
     def stack(self, x, y, across=False):
         self.via1(x, y, across)
         self.via2(x, y)
@@ -195,10 +208,12 @@ class Canvas:
 
         def row(layer, pitch, size, margin):
             count = int((length - 2 * margin - size) // pitch) + 1
-            start = -(count - 1) * pitch / 2
+            # the first contact is snapped, so that a strip whose middle is off
+            # the grid keeps its contacts a whole pitch apart
+            first = snap((middle.x if horizontal else middle.y) - (count - 1) * pitch / 2)
             for k in range(count):
-                offset = start + k * pitch
-                x, y = (middle.x + offset, middle.y) if horizontal else (middle.x, middle.y + offset)
+                along = first + k * pitch
+                x, y = (along, middle.y) if horizontal else (middle.x, along)
                 self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
         row("licon", LICON_PITCH, 0.17, 0.12)
@@ -589,11 +604,388 @@ def draw_timing_disc(c):
 
 
 # ==============================================================================
+# meltot_input_stage
+# ==============================================================================
+
+INPUT_STAGE_DEVICES = {
+    "plvt_w30_l2_nf8":     mos("pfet_01v8_lvt", 30, 2, 8),
+    "plvt_w30_l0p35_nf16": mos("pfet_01v8_lvt", 30, 0.35, 16),
+    "plvt_w16_l2_nf4":     mos("pfet_01v8_lvt", 16, 2, 4),
+    "plvt_w8_l2":          mos("pfet_01v8_lvt", 8, 2),
+    "plvt_w20_l0p5_nf8":   mos("pfet_01v8_lvt", 20, 0.5, 8),
+    "plvt_w12_l0p5_nf2":   mos("pfet_01v8_lvt", 12, 0.5, 2),
+    "plvt_w12_l0p5":       mos("pfet_01v8_lvt", 12, 0.5),
+    "nlvt_w15_l0p5_nf2":   mos("nfet_01v8_lvt", 15, 0.5, 2),
+    "nlvt_w15_l0p15_nf4":  mos("nfet_01v8_lvt", 15, 0.15, 4),
+    "nlvt_w12_l0p5_nf4":   mos("nfet_01v8_lvt", 12, 0.5, 4),
+    "nlvt_w12_l0p5":       mos("nfet_01v8_lvt", 12, 0.5),
+    "nfet_w16_l2_nf6":     mos("nfet_01v8", 16, 2, 6),
+    "nfet_w16_l2_nf5":     mos("nfet_01v8", 16, 2, 5),
+    "nfet_w1_l4":          mos("nfet_01v8", 1, 4),
+    "rhpo_0p69_l4p5":      resistor_array("res_high_po_0p69", 4.5, 1),
+    "rhpo_0p69_l1":        resistor_array("res_high_po_0p69", 1, 1),
+    "rhpo_1p41_l5p3":      resistor_array("res_high_po_1p41", 5.3, 1),
+    "mim_15p5":            mim(15.5, 15.5),
+}
+
+# mirror row left to right (m: xmmst unit, t: xmtc unit, d: dummy)
+MIRROR_ROW   = "dmtmtmtmtmtmtmtmtd"
+MIRROR_PITCH = 2.4
+WELL_SPACE   = 1.5     # wells on different nets
+MIM_PITCH    = (17.36, 16.4)
+DEVICE_GAP   = 1.0
+
+
+def bar(c, devices):
+    """met1 bar over the gate contacts of the given devices."""
+    box = db.DBox()
+    for device in devices:
+        box += device.gate
+    return c.box("met1", box.left, box.bottom, box.right, box.top)
+
+
+def drop(c, strips, y):
+    """met1 from each strip down (or up) to a rail at y."""
+    for strip in strips:
+        c.box("met1", strip.left, y, strip.right, strip.bottom if y < strip.bottom else strip.top)
+
+
+def track(c, y, strips, ends=()):
+    """met2 track at y with a via1 on each strip."""
+    xs = [x_of(strip) for strip in strips] + list(ends)
+    for strip in strips:
+        c.via1(x_of(strip), y)
+    return c.hwire("met2", y, min(xs), max(xs), M2_WIRE)
+
+
+def draw_input_stage(c):
+    y_n = 1.0
+    y_well = 20.2
+    y_p = snap(y_well + WELL_OVER + TAP_WIDTH + TAP_GAP)
+    y_rail = snap(y_well + WELL_OVER + TAP_WIDTH / 2)
+    y_in = 18.4
+    y_sub = 17.95
+    dummies = []
+
+    # --------------------------------------------------------------------------
+    # Miller capacitor: four MIM units, bottom plates on boost
+    # --------------------------------------------------------------------------
+    y_mim = snap(y_well + 0.4)
+    caps = [c.place("mim_15p5", col * MIM_PITCH[0], y_mim + row * MIM_PITCH[1], anchor="bbox")
+            for row in range(2) for col in range(2)]
+    array = db.DBox()
+    for cap in caps:
+        array += cap.bbox
+    c.box("met3", array.left, array.bottom, array.right, array.top)
+    plates = [max((shape.dbox.transformed(cap.trans) for shape in cap.cell.shapes(c.index["met4"]).each()),
+                  key=lambda box: box.width()) for cap in caps]
+
+    # top plates: columns joined, then down to the bz bar under the array
+    y_bz = snap(y_mim - 1.5)
+    for col in range(2):
+        lower, upper = plates[col], plates[2 + col]
+        c.box("met4", lower.left, y_bz - 0.2, lower.left + 1.5, upper.bottom + 1.0)
+
+    # --------------------------------------------------------------------------
+    # NMOS row, booster: load resistor, sink, tail, pair with dummies
+    # --------------------------------------------------------------------------
+    rbos = c.place("rhpo_1p41_l5p3", 1.0, y_n, anchor="bbox")
+    rbz = c.place("rhpo_0p69_l1", rbos.bbox.right + 1.0, 6.0, anchor="bbox")
+    sink = c.place("nfet_w16_l2_nf5", rbz.bbox.right + DEVICE_GAP, y_n)
+    tail = c.place("nfet_w16_l2_nf6", sink.diff.right + DEVICE_GAP, y_n)
+    pair = []
+    x = tail.diff.right + DEVICE_GAP
+    for kind in "dabd":
+        unit = c.place("nlvt_w12_l0p5" if kind == "d" else "nlvt_w12_l0p5_nf4", x, y_n)
+        pair.append((kind, unit))
+        x = unit.diff.right + 0.6
+    pair_in, pair_ref = pair[1][1], pair[2][1]
+    booster_n = db.DBox()
+    for device in [sink, tail] + [unit for _, unit in pair]:
+        booster_n += device.diff
+    c.around("nsdm", booster_n, IMPLANT_OVER)
+    pair_box = pair[0][1].diff + pair[-1][1].diff
+    c.around("lvtn", pair_box, 0.18)
+
+    # sources and dummies to vss
+    drop(c, sink.sd[0::2] + tail.sd[0::2], 0.0)
+    for kind, unit in pair:
+        if kind == "d":
+            fill = c.dummy(unit)
+            c.box("met1", fill.left, 0.0, fill.right, fill.bottom)
+            dummies.append(fill)
+    rbos_low, rbos_high = sorted(rbos.met1, key=y_of)
+    c.box("met1", rbos_low.left, 0.0, rbos_low.right, rbos_low.top)
+
+    # nbf bar over sink and tail
+    nbf = bar(c, [sink, tail])
+    c.label("nbf", "met1", nbf.left + 0.3, y_of(nbf))
+
+    # btail, bdio, bout tracks over the pair
+    rbz_low, rbz_high = sorted(rbz.met1, key=y_of)
+    y_btail, y_bdio, y_bout_n = y_n + 1.5, y_n + 5.0, snap(y_of(rbz_low))
+    track(c, y_btail, tail.sd[1::2] + pair_in.sd[0::2] + pair_ref.sd[0::2])
+    bdio_n = track(c, y_bdio, pair_in.sd[1::2])
+    bout_n = track(c, y_bout_n, pair_ref.sd[1::2])
+
+    # boost: sink drains and the resistor, up to the bottom plates
+    y_boost_n = snap(y_of(rbos_high))
+    c.via1(x_of(rbos_high), y_boost_n)
+    track(c, y_boost_n, sink.sd[1::2], [x_of(rbos_high)])
+    x_boost = snap(x_of(sink.diff))
+    c.via2(x_boost, y_boost_n)
+    c.vwire("met3", x_boost, y_boost_n, y_mim + 1.0, M3_WIRE)
+
+    # in and vreg gate bars
+    in_bar, vreg_bar = bar(c, [pair_in]), bar(c, [pair_ref])
+    c.label("vreg", "met1", x_of(vreg_bar), y_of(vreg_bar))
+
+    # Miller zero resistor: bz up to the top plates on met4
+    x_bz = snap(x_of(rbz_high))
+    c.stack(x_bz, y_of(rbz_high))
+    c.via3(x_bz, y_of(rbz_high))
+    c.vwire("met4", x_bz, y_of(rbz_high), y_bz, 0.6)
+    c.hwire("met4", y_bz, plates[0].left + 0.5, plates[1].left + 1.0, 0.6)
+
+    # --------------------------------------------------------------------------
+    # Well A: output stage and mirror load of the booster
+    # --------------------------------------------------------------------------
+    well_a = snap(array.right + 1.6)
+    stage = c.place("plvt_w20_l0p5_nf8", well_a + WELL_OVER + TAP_WIDTH + TAP_GAP, y_p)
+    booster_load = []
+    x = stage.diff.right + 2.0
+    for kind in "dabd":
+        unit = c.place("plvt_w12_l0p5" if kind == "d" else "plvt_w12_l0p5_nf2", x, y_p)
+        booster_load.append((kind, unit))
+        x = unit.diff.right + 0.6
+    diode, mirror_out = booster_load[1][1], booster_load[2][1]
+    gate_top = max(device.gate.top for device in [stage] + [unit for _, unit in booster_load])
+    ring_a = c.tap_ring(db.DBox(well_a + WELL_OVER + TAP_WIDTH, y_p - TAP_GAP,
+                                snap(booster_load[-1][1].diff.right + TAP_GAP), snap(gate_top + 0.5)), "n")
+    rail_a = ring_a[0]
+    well_a_right = snap(ring_a[3].right + WELL_OVER - (RAIL_WIDTH - TAP_WIDTH) / 2)
+    c.box("nwell", well_a, y_well, well_a_right, ring_a[1].top + WELL_OVER - (RAIL_WIDTH - TAP_WIDTH) / 2)
+    devices_a = stage.diff + booster_load[-1][1].diff
+    c.around("psdm", devices_a, IMPLANT_OVER)
+    c.around("lvtn", devices_a, 0.18)
+
+    drop(c, stage.sd[0::2] + diode.sd[0::2] + mirror_out.sd[0::2], y_of(rail_a))
+    for kind, unit in booster_load:
+        if kind == "d":
+            fill = c.dummy(unit)
+            c.box("met1", fill.left, y_of(rail_a), fill.right, fill.bottom)
+
+    # boost: stage drains on met3 into the bottom plates
+    y_boost_p = y_p + 1.5
+    for strip in stage.sd[1::2]:
+        c.stack(x_of(strip), y_boost_p)
+    c.hwire("met3", y_boost_p, array.right - 1.0, x_of(stage.sd[-2]), M3_WIRE)
+    c.label("boost", "met3", x_of(stage.sd[1]), y_boost_p)
+
+    # bdio: diode, shared gate, down to the pair on met3
+    booster_load_bar = bar(c, [diode, mirror_out])
+    c.box("met1", diode.sd[1].left, diode.sd[1].top - 0.2, diode.sd[1].right, booster_load_bar.top)
+    x_bdio = x_of(diode.sd[1])
+    y_bdio_p = y_p + 3.0
+    c.stack(x_bdio, y_bdio_p)
+    c.via2(x_bdio, y_bdio)
+    c.hwire("met2", y_bdio, x_of(bdio_n), x_bdio, M2_WIRE)
+    c.vwire("met3", x_bdio, y_bdio, y_bdio_p, M3_WIRE)
+
+    # bout: mirror output, stage gate, pair and zero resistor on one spine beside the stage
+    y_bout_p = y_p + 6.0
+    stage_bar = bar(c, [stage])
+    x_stage_gate = x_of(stage.sd[4])
+    x_bout = snap(stage.diff.right + 1.0)
+    c.via1(x_of(mirror_out.sd[1]), y_bout_p)
+    c.hwire("met2", y_bout_p, x_stage_gate, x_of(mirror_out.sd[1]), M2_WIRE)
+    c.via1(x_stage_gate, y_of(stage_bar), across=True)
+    c.vwire("met2", x_stage_gate, y_bout_p, y_of(stage_bar), M2_WIRE)
+    c.hwire("met2", y_bout_n, x_bout, x_of(bout_n), M2_WIRE)
+    c.stack(x_of(rbz_low), y_bout_n)
+    c.hwire("met3", y_bout_n, x_of(rbz_low), x_bout, M3_WIRE)
+    for y in (y_bout_n, y_bout_p):
+        c.via2(x_bout, y)
+    c.vwire("met3", x_bout, y_bout_n, y_bout_p, M3_WIRE)
+
+    # --------------------------------------------------------------------------
+    # Common gate in its own well, ringed by its tap on in
+    # --------------------------------------------------------------------------
+    well_cg = snap(well_a_right + WELL_SPACE)
+    x_cg = snap(well_cg + WELL_OVER + TAP_WIDTH + TAP_GAP)
+    common_gate = c.place("plvt_w30_l0p35_nf16", x_cg, y_p)
+    inner = db.DBox(common_gate.diff.left - TAP_GAP, common_gate.diff.bottom - TAP_GAP,
+                    common_gate.diff.right + TAP_GAP, snap(common_gate.gate.top + 0.5))
+    ring = c.tap_ring(inner, "n")
+    well_cg_right = snap(inner.right + TAP_WIDTH + WELL_OVER)
+    c.box("nwell", well_cg, inner.bottom - TAP_WIDTH - WELL_OVER, well_cg_right, inner.top + TAP_WIDTH + WELL_OVER)
+    c.around("psdm", common_gate.diff, IMPLANT_OVER)
+    c.around("lvtn", common_gate.diff, 0.18)
+    drop(c, common_gate.sd[0::2], inner.bottom)
+    cg_bar = bar(c, [common_gate])
+    c.label("cg", "met1", x_of(cg_bar), y_of(cg_bar))
+
+    # --------------------------------------------------------------------------
+    # Mirror row under the common gate: master and copy interleaved
+    # --------------------------------------------------------------------------
+    x = snap(well_cg + 0.5)
+    mirror = []
+    for kind in MIRROR_ROW:
+        mirror.append((kind, c.place("nlvt_w15_l0p5_nf2", x, y_n)))
+        x += MIRROR_PITCH
+    cascode = c.place("nlvt_w15_l0p15_nf4", mirror[-1][1].diff.right + 0.8, y_n)
+    x_ncas = snap(cascode.diff.right + 0.5)
+    cascode_diode = c.place("nfet_w1_l4", x_ncas + 0.6, y_n)
+    right_n = db.DBox()
+    for _, unit in mirror:
+        right_n += unit.diff
+    right_n += cascode.diff
+    c.around("lvtn", right_n, 0.18)
+    right_n += cascode_diode.diff
+    c.around("nsdm", right_n, IMPLANT_OVER)
+
+    masters = [unit for kind, unit in mirror if kind == "m"]
+    copies = [unit for kind, unit in mirror if kind == "t"]
+    for kind, unit in mirror:
+        if kind == "d":
+            fill = c.dummy(unit)
+            c.box("met1", fill.left, 0.0, fill.right, fill.bottom)
+            dummies.append(fill)
+        else:
+            drop(c, unit.sd[0::2], 0.0)
+    mg_bar = bar(c, masters + copies)
+    for unit in masters:
+        c.box("met1", unit.sd[1].left, unit.sd[1].top - 0.2, unit.sd[1].right, mg_bar.top)
+    c.label("mg", "met1", x_of(mg_bar), y_of(mg_bar))
+
+    # tcd and vt
+    y_tcd = y_n + 7.5
+    track(c, y_tcd, [unit.sd[1] for unit in copies] + cascode.sd[0::2])
+
+    # mg: common-gate drains down to the mirror bar
+    y_mg = y_p + 1.0
+    drains = common_gate.sd[1::2]
+    track(c, y_mg, drains)
+    for strip in drains[1::3]:
+        c.vwire("met2", x_of(strip), y_of(mg_bar), y_mg, M2_WIRE)
+        c.via1(x_of(strip), y_of(mg_bar), across=True)
+
+    # ncas: cascode gates top and bottom, joined beside it, and the bias diode
+    upper = [gate for gate in cascode.gates if y_of(gate) > y_of(cascode.diff)]
+    lower = [gate for gate in cascode.gates if y_of(gate) < y_of(cascode.diff)]
+    for gates in (upper, lower):
+        c.box("met1", gates[0].left, gates[0].bottom, x_ncas + M1_WIRE / 2, gates[0].top)
+    c.box("met1", x_ncas - M1_WIRE / 2, lower[0].bottom, x_ncas + M1_WIRE / 2, upper[0].top)
+    diode_gate = cascode_diode.gates[0]
+    c.box("met1", x_ncas, diode_gate.bottom, diode_gate.right, diode_gate.top)
+    c.box("met1", cascode_diode.sd[0].left, cascode_diode.sd[0].top - 0.1, cascode_diode.sd[0].right, diode_gate.top)
+    drop(c, cascode_diode.sd[1:], 0.0)
+
+    # timing load resistor, vt at its lower end
+    timing_load = c.place("rhpo_0p69_l4p5", cascode_diode.diff.right + DEVICE_GAP, 6.5, anchor="bbox")
+    rt_low, rt_high = sorted(timing_load.met1, key=y_of)
+    y_vt = snap(y_of(rt_low))
+    track(c, y_vt, cascode.sd[1::2], [x_of(rt_low)])
+    c.via1(x_of(rt_low), y_vt)
+    c.label("vt", "met2", x_of(rt_low), y_vt)
+
+    # --------------------------------------------------------------------------
+    # Well B: bias source, fixed timing load, cascode bias source
+    # --------------------------------------------------------------------------
+    well_b = snap(well_cg_right + WELL_SPACE)
+    # bias source in two halves with well taps beside each, so that no part of
+    # its 30 um fingers lies more than 15 um from a tap
+    bias_left = c.place("plvt_w30_l2_nf8", well_b + WELL_OVER + TAP_WIDTH + TAP_GAP, y_p)
+    splits = [snap(bias_left.diff.right + TAP_GAP)]
+    bias_right = c.place("plvt_w30_l2_nf8", splits[0] + TAP_WIDTH + TAP_GAP, y_p)
+    splits.append(snap(bias_right.diff.right + TAP_GAP))
+    top = bias_left.diff.top
+    fixed_load = c.place("plvt_w16_l2_nf4", splits[1] + TAP_WIDTH + TAP_GAP, top - 16)
+    cascode_source = c.place("plvt_w8_l2", fixed_load.diff.right + 1.6, top - 8)
+    ring_b = c.tap_ring(db.DBox(well_b + WELL_OVER + TAP_WIDTH, y_p - TAP_GAP,
+                                snap(max(cascode_source.diff.right + TAP_GAP, timing_load.bbox.right)), snap(bias_left.gate.top + 0.5)), "n")
+    rail_b = ring_b[0]
+    well_b_right = snap(ring_b[3].right + WELL_OVER - (RAIL_WIDTH - TAP_WIDTH) / 2)
+    c.box("nwell", well_b, y_well, well_b_right, ring_b[1].top + WELL_OVER - (RAIL_WIDTH - TAP_WIDTH) / 2)
+    y_tap = snap(y_p - TAP_GAP)
+    for x in splits:
+        c.tap_strip(x, y_tap, x + TAP_WIDTH, top - 0.1, "n")
+        c.box("li", x + TAP_WIDTH / 2 - 0.085, y_tap - 0.2, x + TAP_WIDTH / 2 + 0.085, y_tap + 0.1)
+    for first, last in ((bias_left, bias_left), (bias_right, bias_right), (fixed_load, cascode_source)):
+        box = first.diff + last.diff
+        c.around("psdm", box, IMPLANT_OVER)
+        c.around("lvtn", box, 0.18)
+    drop(c, bias_left.sd[0::2] + bias_right.sd[0::2] + fixed_load.sd[0::2] + cascode_source.sd[:1], y_of(rail_b))
+    c.label("vdd", "met1", well_b_right - 1.0, y_of(rail_b))
+
+    pbf = bar(c, [bias_left, bias_right, fixed_load])
+    c.label("pbf", "met1", x_of(pbf), y_of(pbf))
+    cascode_source_gate = cascode_source.gates[0]
+    c.label("pb", "met1", x_of(cascode_source_gate), y_of(cascode_source_gate))
+
+    # in: bias source drains, common-gate sources and ring, booster input
+    y_in_p = y_p + 15.0
+    left_side, right_side = ring[2], ring[3]
+    track(c, y_in_p, common_gate.sd[0::2] + bias_left.sd[1::2] + bias_right.sd[1::2],
+          [x_of(left_side), x_of(right_side)])
+    c.via1(x_of(left_side), y_in_p)
+    c.via1(x_of(right_side), y_in_p)
+    x_in = snap(x_of(in_bar) + 0.3)
+    c.via1(x_in, y_of(in_bar), across=True)
+    c.vwire("met2", x_in, y_of(in_bar), y_in, M2_WIRE)
+    c.hwire("met2", y_in, x_in, x_of(left_side), M2_WIRE)
+    c.vwire("met2", x_of(left_side), y_in, inner.bottom + 0.6, M2_WIRE)
+    c.via1(x_of(left_side), inner.bottom + 0.6)
+    c.label("in", "met2", x_in + 2.0, y_in)
+
+    # vt: cascode to the fixed load on met3
+    y_vt_p = fixed_load.diff.bottom + 3.0
+    x_vt = snap(x_of(cascode.diff))
+    for strip in fixed_load.sd[1::2]:
+        c.stack(x_of(strip), y_vt_p)
+    c.via2(x_vt, y_vt)
+    c.spine([(x_vt, y_vt), (x_vt, y_vt_p), (x_of(fixed_load.sd[-2]), y_vt_p)])
+
+    # ncas from the cascode bias source down to the channel
+    y_ncas = y_in
+    y_cascode_source = cascode_source.diff.bottom + 1.0
+    c.via1(x_of(cascode_source.sd[1]), y_cascode_source)
+    c.vwire("met2", x_of(cascode_source.sd[1]), y_cascode_source, y_ncas, M2_WIRE)
+    c.hwire("met2", y_ncas, x_ncas, x_of(cascode_source.sd[1]), M2_WIRE)
+    c.vwire("met2", x_ncas, y_of(upper[0]), y_ncas, M2_WIRE)
+    c.via1(x_ncas, y_of(upper[0]), across=True)
+
+    # vdd: timing resistor and the link between the wells
+    x_rt = x_of(rt_high)
+    c.stack(x_rt, y_of(rt_high))
+    c.stack(x_rt, y_of(rail_b))
+    c.vwire("met3", x_rt, y_of(rt_high), y_of(rail_b), M3_WIRE)
+    x_link_a = snap(well_a_right - 0.6)
+    x_link_b = snap(well_b + 0.6)
+    c.stack(x_link_a, y_of(rail_a))
+    c.stack(x_link_b, y_of(rail_b))
+    c.hwire("met3", y_of(rail_a), x_link_a, x_link_b, M3_WIRE)
+
+    # --------------------------------------------------------------------------
+    # vss: rail along the bottom, substrate strip over the NMOS row
+    # --------------------------------------------------------------------------
+    right_edge = snap(well_b_right)
+    c.tap_strip(0.0, -TAP_WIDTH / 2, right_edge, TAP_WIDTH / 2, "p")
+    strip = c.tap_strip(0.0, y_sub - TAP_WIDTH / 2, right_edge, y_sub + TAP_WIDTH / 2, "p")
+    for x in (RAIL_WIDTH / 2, right_edge - RAIL_WIDTH / 2):
+        c.vwire("met1", x, 0.0, y_of(strip), RAIL_WIDTH)
+    for unit in dummies:
+        c.box("met1", unit.left, unit.top, unit.right, y_of(strip))
+    c.label("vss", "met1", RAIL_WIDTH / 2, 1.0)
+
+
+# ==============================================================================
 # Blocks and output
 # ==============================================================================
 
 BLOCKS = {
     "meltot_timing_disc": (TIMING_DISC_DEVICES, draw_timing_disc),
+    "meltot_input_stage": (INPUT_STAGE_DEVICES, draw_input_stage),
 }
 
 
@@ -626,7 +1018,7 @@ def render(gds, png, width=800):
 def main():
     parser = argparse.ArgumentParser(description="Draws the meltot core blocks.")
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"), help="output folder")
-    parser.add_argument("--png", help="also render the timing discriminator to this PNG file")
+    parser.add_argument("--png", metavar="FOLDER", help="also render each block to FOLDER/BLOCK_layout.png")
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS), help="blocks to draw")
     args = parser.parse_args()
     folder = Path(args.out)
@@ -634,9 +1026,10 @@ def main():
     for name in args.blocks:
         gds = build(name, folder)
         print(f"draw_core: wrote {gds}")
-        if args.png and name == "meltot_timing_disc":
-            render(gds, args.png)
-            print(f"draw_core: wrote {args.png}")
+        if args.png:
+            png = Path(args.png) / f"{name.removeprefix('meltot_')}_layout.png"
+            render(gds, png)
+            print(f"draw_core: wrote {png}")
 
 
 if __name__ == "__main__":
