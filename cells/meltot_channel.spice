@@ -24,7 +24,6 @@ xedisc  vdd vss dsense dref e_out nb pb                       meltot_energy_disc
 cwnb    nb    vss 50f  $ estimated wire load, bias rail to every block
 cwpb    pb    vdd 50f  $ estimated wire load, bias rail to every block
 cwmg    mg    vss 30f  $ estimated wire load, mirror gate to the energy copy
-cwvt    vt    vss 20f  $ estimated wire load, timing node to the discriminator
 cwvreg  vreg  vss 20f  $ estimated wire load, DAC to booster
 
 .ends meltot_channel
