@@ -6,8 +6,8 @@
 * break the loop there with the stability probe.
 
 xbias   vdd 0 ibias nb pb                                   meltot_bias
-xinbias vdd 0 nb pb nbf pbf vt                              meltot_input_bias
-xinput  vdd 0 in vreg boost cg mg vt nbf pbf pb             meltot_input_stage
+xinbias vdd 0 nb pb nbf pbf pbs vt                              meltot_input_bias
+xinput  vdd 0 in vreg boost cg mg vt nbf pbf pbs pb             meltot_input_stage
 xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
 xsipm   in cathode fired meltot_sipm nfired=1
 vcath   cathode 0 31.81

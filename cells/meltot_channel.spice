@@ -13,8 +13,8 @@
 .subckt meltot_channel vdd vss in ibias vth_t vth_e range dac0 dac1 dac2 dac3 dac4 dac5 t_out e_out
 
 xbias   vdd vss ibias nb pb                                   meltot_bias
-xinbias vdd vss nb pb nbf pbf vt                              meltot_input_bias
-xinput  vdd vss in vreg boost boost mg vt nbf pbf pb          meltot_input_stage
+xinbias vdd vss nb pb nbf pbf pbs vt                              meltot_input_bias
+xinput  vdd vss in vreg boost boost mg vt nbf pbf pbs pb          meltot_input_stage
 xdac    vdd vss dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
 xtdisc  vdd vss vt vth_t t_out nb pb                          meltot_timing_disc
 xepath  vdd vss mg range vth_e e_out vint dsense dref nb pb   meltot_energy_path

@@ -2,13 +2,13 @@
 * meltot_input_stage.spice  Regulated common gate, mirror and timing load
 * ==============================================================================
 
-.subckt meltot_input_stage vdd vss in vreg boost cg mg vt nbf pbf pb
+.subckt meltot_input_stage vdd vss in vreg boost cg mg vt nbf pbf pbs pb
 
 * ------------------------------------------------------------------------------
 * Input branch: bias source, common gate, mirror master
 * ------------------------------------------------------------------------------
-xmbias1 in   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=240 l=2   nf=8  ad=34.8 as=37.0 pd=256 ps=272 $ 60 units in two halves, 600 uA; L=2 keeps the code drift small
-xmbias2 in   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=240 l=2   nf=8  ad=34.8 as=37.0 pd=256 ps=272
+xmbias1 in   pbs  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=960 l=2   nf=32 ad=139 as=144 pd=1021 ps=1053 $ 600 uA in two halves at a quarter of the unit density, saturated 0.2 V under vdd at ss_hot
+xmbias2 in   pbs  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=960 l=2   nf=32 ad=139 as=144 pd=1021 ps=1053
 xmcg    mg   cg   in   in   sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=16 ad=69.6 as=74.0 pd=512 ps=544 $ 1.25 uA/um, gm near 6.5 mS; own well on in, so no body effect
 xmmst1  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1 $ master, 8 units interleaved with the copy; Vgs near 0.59 V, below the common gate's drain limit at code 0
 xmmst2  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1
