@@ -180,3 +180,61 @@ it.
        level leaves room for at ss_hot.
      - ``dac`` at every corner (``dac_span_corners``) and its 20 mismatch
        samples
+
+4 Review of the second input stage
+==================================
+
+The input stage's booster changed its topology (a two-stage amplifier with a
+PMOS output stage in place of the follower), and the DAC took a new code-0
+reference. One reviewer who had no part in the design got only the
+specification, a one-page plan of the changed blocks and their netlists, and
+tried to break them with hand calculation and decks of its own on the
+sky130A models, schematic, with 1 pF of pad capacitance on ``in``. It found
+sound: the loop's phase margin (79.6 to 100.3 degrees over nine process,
+supply and temperature combinations at codes 0, 32 and 63, with up to 10 nH
+of bond wire), charge conservation at 16 pC fired at once and at 128 pC in
+the LYSO profile, power-up at both ends of the range, the DAC's monotonicity
+and the jitter estimate (42 to 80 ps). Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - At ff, 85 C and 1.62 V (a crossed corner), code 0, the common gate
+       has 0.12 V across it against a saturation voltage of 0.20 V, and the
+       input impedance at 10 MHz is 46.5 Ohm. Over 40 mismatch samples 7
+       exceed 50 Ohm. The zin bench at that crossed corner gives 47.1 Ohm
+       and up to 51.8 Ohm over its 10 fixed-seed samples.
+     - medium
+     - None yet. A larger code-0 margin lifts code 63 at ss_hot past the
+       bias source's limit, because the DAC span follows the res_high_po
+       corner. Listed in ``signoff/pending`` with the crossed-corner DAC
+       span.
+     - ``zin`` at the crossed corner, outside the sign-off corners
+   * - N2
+     - At ss and 1.62 V the bias source has 0.22 V across it at code 63
+       against a saturation voltage of 0.31 V (85 C). Its current falls 18 %
+       from code 0 to code 63, and 16 pC fired at once at code 63 loses
+       0.9 % of its charge while ``in`` steps up.
+     - medium
+     - The bias source runs from its own PMOS diode at a quarter of the
+       unit density, W = 1920 um, so it saturates near 0.16 V. Its current
+       now falls 10 % over the window at ss_hot (block deck).
+     - ``zin`` (``input_headroom``), ``holder_residual`` at codes 0, 32
+       and 63
+   * - N3
+     - The idle holder of ``vt`` integrates a large pulse as an offset.
+       After 16 pC fired at once ``vt`` sits 7.9 mV high at 200 ns and 1 mV
+       at 1.2 us, and after 128 pC in the LYSO profile 5 to 8 mV at 1.2 us,
+       against a threshold 11 to 17 mV below idle, so single pixels are
+       missed for about 1 us after a large event.
+     - low
+     - None. No row of the specification covers pile-up, and a slower
+       holder would lengthen power-up, which has its own row.
+     - none
