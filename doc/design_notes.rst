@@ -440,3 +440,64 @@ ss_cold fell back to a transient that did not end. The bench now loads
 input stage sees of that path. The noise run of the jitter bench likewise
 holds ``vth_t`` 50 mV under the 80 fC level, because with the comparator at
 its trip point the same fallback did not end.
+
+4.6 Planted booster fault left behind by the redesign
+-----------------------------------------------------
+
+The planted fault that shrank the booster's compensation capacitor patched
+the first cut's netlist and no longer applied. Now that the input stage is
+drawn and simulated from its extraction, a slip in its schematic shows up as
+an LVS mismatch, not as a moved figure. The circuit fault now removes one of
+the 32 unit sources of the DAC's top bit, a block that stays schematic, which
+leaves a DNL of -1.0 LSB at code 32 (dac bench, tt).
+
+5 Layout
+========
+
+The timing discriminator and the input stage are drawn by
+``layout/draw_core.py`` from device cells that Magic's generators draw, and
+signed off in ``signoff/core.toml``. The notes below record what DRC, LVS and
+the extraction found while drawing.
+
+5.1 Offset spread of the timing comparator
+------------------------------------------
+
+With the input pair split into four units of W = 4 um a side, the trip point
+spread by 6.19 mV at 3 sigma over the 30 fixed-seed samples of the extracted
+layout, and 6.6 mV over 100 samples of the schematic, against the 6 mV of the
+timing budget. The pair alone gives about 2.2 mV sigma, not the 1.9 mV the
+first cut assumed. Units of W = 6 um (WL 24 a side) give 5.3 mV over 100
+samples of the extraction and 4.6 mV over the 30 of the row. The wider pair
+adds about 35 fF to ``vt`` and some 3 ps of jitter at tt, and the hysteresis
+is 2.4 to 3.7 mV.
+
+5.2 Drawing slips caught by DRC and LVS
+---------------------------------------
+
+DRC found gaps in the corners of local-interconnect tap rings, narrow metal 1
+left by a generator's own resistor guard ring, vias off the 5 nm grid, tap
+contacts 0.165 um apart where a strip's middle fell off the grid, resistor
+implants closer than 0.84 um, and a metal 3 pad within 1.34 um of a MIM plate.
+Magic's latch-up rules needed a well-tap strip beside each half of the input
+bias source and a substrate tap strip over the NMOS row. LVS found ``vt`` and
+``in`` on the same track over the bias source and the ``bout`` spine crossing
+the ``boost`` track. Each was redrawn. Magic's generator also reuses an old
+``.mag`` of the same name, so the script draws its devices in an empty
+folder.
+
+5.3 Parts split for drawing
+---------------------------
+
+Magic draws a MIM capacitor of at most 30 um a side, so the 2 pF Miller
+capacitor is four 15.5 um units. The mirror master and timing copy are eight
+units each, interleaved with dummies at the ends, and the bias source is two
+halves. The schematic carries the same instances, and the input impedance at
+tt moved by under 1 % (zin bench, schematic).
+
+5.4 Parasitics of the input stage
+---------------------------------
+
+The extraction puts 194 fF of wiring on ``in``, 132 fF on ``mg`` and 26 fF on
+``vt``, about 60 fF of it between the common gate's source and drain strips.
+At tt they cost 4.7 ps of jitter against the schematic (jitter bench), spread
+over ``in`` and ``mg``.
