@@ -15,6 +15,12 @@ xtwo    cathode fired meltot_fire_once n={2*(1-level_run)} t0=34u
 * marker for the post-processing, through 0.5 V at each avalanche
 vmark   mark 0 pwl(0 0 31.9995u 0 32.0005u 1 32.1u 1 32.101u 0 33.9995u 0 34.0005u 1 34.1u 1 34.101u 0)
 rmark   mark 0 1meg
+* Breakpoints every 10 ps for 4 ns from each avalanche, so that the edge is
+* sampled finely where the slope at the level is read.
+vtick   tick 0 pulse(0 1 31.9998u 10p 10p 10p 40p 100)
+rtick   tick 0 1meg
+vtock   tock 0 pulse(0 1 33.9998u 10p 10p 10p 40p 100)
+rtock   tock 0 1meg
 
 * noise input: no signal, only a node for the analysis to name
 inoise  0 anode dc 0 ac 1

@@ -501,3 +501,14 @@ The extraction puts 194 fF of wiring on ``in``, 132 fF on ``mg`` and 26 fF on
 ``vt``, about 60 fF of it between the common gate's source and drain strips.
 At tt they cost 4.7 ps of jitter against the schematic (jitter bench), spread
 over ``in`` and ``mg``.
+
+4.7 Slope read between samples 0.5 ns apart
+-------------------------------------------
+
+The jitter bench's slope run steps at most 0.5 ns, and near the 80 fC level
+ngspice took steps of 260 ps and more across an edge that lasts about 1 ns.
+Moving a marker breakpoint by 5 ns changed the slope at ff_hot from 21.4 to
+18.3 mV/ns, and the jitter figure from 75 to 88 ps, on the same extracted
+netlist. The bench now places breakpoints every 10 ps for 4 ns from each
+avalanche, which gives 23.2 mV/ns and 69 ps there and adds under two minutes
+to the run.
