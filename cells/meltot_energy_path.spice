@@ -154,27 +154,49 @@ xmrd     drs    drs    vss    vss  sky130_fd_pr__nfet_01v8        w=8      l=2  
 * settles from the side on which it cannot latch.
 xch      hold   vdd                sky130_fd_pr__cap_mim_m3_1     w=90     l=90                                                    $ 16 pF, about 1.4 us
 
-* The reference is steered ahead of its cascode, so switching it with
-* e_out draws no charge from hold.
+* The reference and the sense are both switched by how far the clamp is
+* released, read from dsense without hysteresis, so e_out takes no part in
+* the holder and the DC solvers meet no comparator inside its loop. The
+* reference is steered ahead of its cascode, so switching it draws no
+* charge from hold.
+xmrs1    rsr    dsense vss    vss  sky130_fd_pr__nfet_01v8        w=4.2    l=1           ad=1.218  as=1.218  pd=8.98    ps=8.98    $ pulls rsr low once dsense is above about 0.6 V
+xmrs2    rsr    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=15     l=4           ad=4.35   as=4.35   pd=30.58   ps=30.58   $ ten return units as load
+xmrs3    rsp    rsr    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum inverters
+xmrs4    rsp    rsr    vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmrs5    rsn    rsp    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmrs6    rsn    rsp    vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmhr     hrs    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, I/8
-xmhg     hrc    e_out  hrs    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum steering pair
-xmhd     vss    eoutb  hrs    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmhg     hrc    rsn    hrs    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum steering pair
+xmhd     vss    rsp    hrs    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmhrc    hold   pc     hrc    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ same density as xmretc
+
+* A trickle of 10 to 50 pA, split from one return unit, keeps raising hold
+* while the clamp is released, so no state with e_out high is an
+* equilibrium. It shortens the largest ToT by under 1 %.
+xmtu     trs    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, split about 1:760
+xmts     hold   pc     trs    vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=8           ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmtw     vss    pc     trs    vdd  sky130_fd_pr__pfet_01v8_lvt    w=40     l=1           ad=11.6   as=11.6   pd=80.58   ps=80.58
+
+* e_out inverse for the zero switch
 xmeip    eoutb  e_out  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum inverter, light load on e_out
 xmein    eoutb  e_out  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 
 * ------------------------------------------------------------------------------
 * Watchdog
 * ------------------------------------------------------------------------------
-* The holder is held while e_out is high, so a fast rise of the copy
-* current by more than I/2 leaves e_out stuck high. After about 20 us of
-* e_out high, wd crosses threshold and xmwh pulls hold to vdd, from where
-* the holder settles again.
+* A fast rise of the copy current by more than I/2 releases the clamp, and
+* the trickle alone would take milliseconds to recover. After about 20 us
+* with the clamp released, wd crosses threshold and a second reference unit
+* raises hold at I/8. At DC the watchdog has always fired, so a released
+* clamp meets the full reference there.
 xmwc     wd     pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, 21 nA
 xcwd     wd     vss                sky130_fd_pr__cap_mim_m3_1     w=20     l=20                                                    $ 0.8 pF
-xmwr     wd     eoutb  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ reset while e_out is low
+xmwr     wd     dsense vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ reset while the clamp holds
 xmwn     wdb    wd     vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=1           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ threshold near 0.55 V
 xmwp     wdb    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ 21 nA pull-up
-xmwh     hold   wdb    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=1           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ off with wdb at vdd
+xmwu     wus    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, I/8
+xmwh     wuc    wdb    wus    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ steered like the reference
+xmwk     vss    wd     wus    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmwhc    hold   pc     wuc    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
 
 .ends meltot_energy_path
