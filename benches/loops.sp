@@ -5,7 +5,7 @@
 .include fixture.spice
 .include pins.spice
 
-.param vdd=1.8 code=32 range_level=0 threshold=0 settled=0
+.param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
 .param level_run=1 step_on=0
 
 * ------------------------------------------------------------------------------
@@ -21,16 +21,16 @@ xtload  t_out vdd 0 meltot_output_load
 xeload  e_out vdd 0 meltot_output_load
 xsipm   in cathode fired meltot_sipm nfired=1
 vcath   cathode 0 31.81
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=32u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
 
-* Test currents with 1 ns edges, after 30 us of power-up: 20 nA into vint (an
-* eighth of I) from 32 to 40 us, then 2 uA into vt (5 mV, under the
-* threshold) from 42 to 50 us.
-iclamp  0 vint pwl(0 0 32u 0 32.001u {20n*step_on} 40u {20n*step_on} 40.001u 0)
-itiming 0 vt   pwl(0 0 42u 0 42.001u {2u*step_on} 50u {2u*step_on} 50.001u 0)
+* Test currents with 1 ns edges, from the operating point: 20 nA into vint
+* (an eighth of I) from 3 to 11 us, then 2 uA into vt (5 mV, under the
+* threshold) from 13 to 21 us.
+iclamp  0 vint pwl(0 0 3u 0 3.001u {20n*step_on} 11u {20n*step_on} 11.001u 0)
+itiming 0 vt   pwl(0 0 13u 0 13.001u {2u*step_on} 21u {2u*step_on} 21.001u 0)
 * marker for the post-processing, through 0.5 V at each edge
-vmark   mark 0 pwl(0 0 31.9995u 0 32.0005u 1 32.1u 1 32.101u 0 39.9995u 0 40.0005u 1 40.1u 1 40.101u 0
-+                  41.9995u 0 42.0005u 1 42.1u 1 42.101u 0 49.9995u 0 50.0005u 1 50.1u 1 50.101u 0)
+vmark   mark 0 pwl(0 0 2.9995u 0 3.0005u 1 3.1u 1 3.101u 0 10.9995u 0 11.0005u 1 11.1u 1 11.101u 0
++                  12.9995u 0 13.0005u 1 13.1u 1 13.101u 0 20.9995u 0 21.0005u 1 21.1u 1 21.101u 0)
 rmark   mark 0 1meg
 
 .control
@@ -38,8 +38,8 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 32.5u 0 1n
-meas tran vt_level min v(vt) from=32u to=32.2u
+tran 0.05n 2.5u 0 1n
+meas tran vt_level min v(vt) from=2u to=2.2u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 alterparam step_on = 1
@@ -48,7 +48,7 @@ foreach selected 0 1
   alterparam range_level = $selected
   reset
   save v(vint) v(vt) v(mark) @m.xepath.xmclamp.msky130_fd_pr__nfet_01v8[id]
-  tran 2n 52u 0 5n
+  tran 2n 23u 0 5n
   let clamp_current = @m.xepath.xmclamp.msky130_fd_pr__nfet_01v8[id]
   wrdata loops_{$selected}.txt clamp_current v(vint) v(vt) v(mark)
 end

@@ -5,7 +5,7 @@
 .include fixture.spice
 .include harness.spice
 
-.param vdd=1.8 code=32 range_level=0 threshold=0 settled=0
+.param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
 .param level_run=1 low_run=0 high_run=0
 
 * ------------------------------------------------------------------------------
@@ -13,11 +13,11 @@
 * ------------------------------------------------------------------------------
 * Nominal ToT is 0.133 us a pixel in the low range and a pixel over 8 in the
 * high range. Each window is 1.2 ToT + 1 us, so a corner's ToT still fits.
-* The first charge comes 42 us after power-up, because at ff_hot the baseline
-* holder is still settling at 32 us.
-.param t1=42u t2=43.16u t3=44.48u t4=46.28u t5=48.88u t6=53.88u t7=62.88u
+* The runs start from the operating point, where the baseline holder has
+* settled.
+.param t1=3u t2=4.16u t3=5.48u t4=7.28u t5=9.88u t6=14.88u t7=23.88u
 
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=31u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
 
 xlow1   cathode fired meltot_fire_once n={1*low_run}     t0={t1}
 xlow2   cathode fired meltot_fire_once n={2*low_run}     t0={t2}
@@ -50,15 +50,15 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 31.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=31u to=31.2u
+tran 0.05n 2.5u 0 1n
+meas tran vt_level min v(xchan.vt) from=2u to=2.2u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 
 * low range, fired at once
 alterparam low_run = 1
 reset
-tran 1n 80u 0 2n
+tran 1n 41u 0 2n
 wrdata tot_low.txt v(e_out) v(in) v(mark)
 
 * high range, LYSO profile
@@ -66,7 +66,7 @@ alterparam low_run = 0
 alterparam high_run = 1
 alterparam range_level = 1
 reset
-tran 1n 80u 0 2n
+tran 1n 41u 0 2n
 wrdata tot_high.txt v(e_out) v(in) v(mark)
 
 .endc
