@@ -15,7 +15,7 @@ xbias   vdd 0 ibias nb pb                                   meltot_bias
 xinput  vdd 0 in vreg boost boost mg vt nb pb               meltot_input_stage
 xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
 xtdisc  vdd 0 vt vth_t t_out nb pb                          meltot_timing_disc
-xepath  vdd 0 mg range vth_e e_out vint dsense dref nb pb   meltot_energy_path
+xepath  vdd 0 mg range vth_e e_out vint dsense dref nb pb ncas ncas   meltot_energy_path
 xedisc  vdd 0 dsense dref e_out nb pb                       meltot_energy_disc
 xtload  t_out vdd 0 meltot_output_load
 xeload  e_out vdd 0 meltot_output_load

@@ -15,7 +15,7 @@ xbias   vdd vss ibias nb pb                                   meltot_bias
 xinput  vdd vss in vreg boost boost mg vt nb pb               meltot_input_stage
 xdac    vdd vss dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
 xtdisc  vdd vss vt vth_t t_out nb pb                          meltot_timing_disc
-xepath  vdd vss mg range vth_e e_out vint dsense dref nb pb   meltot_energy_path
+xepath  vdd vss mg range vth_e e_out vint dsense dref nb pb ncas ncas   meltot_energy_path
 xedisc  vdd vss dsense dref e_out nb pb                       meltot_energy_disc
 
 * estimated wire loads

@@ -2,7 +2,7 @@
 * meltot_energy_path.spice  Linearized ToT copy, integrator, clamp and holder
 * ==============================================================================
 
-.subckt meltot_energy_path vdd vss mg range vth_e e_out vint dsense dref nb pb
+.subckt meltot_energy_path vdd vss mg range vth_e e_out vint dsense dref nb pb ncg gcas
 
 * ------------------------------------------------------------------------------
 * Local bias
@@ -54,7 +54,9 @@ xmnc     nsum   pc2    nns    vdd  sky130_fd_pr__pfet_01v8_lvt    w=40     l=0.5
 * ------------------------------------------------------------------------------
 * Regulated cascode into vint
 * ------------------------------------------------------------------------------
-xmcas    vint   ncg    nsum   vss  sky130_fd_pr__nfet_01v8_lvt    w=20     l=0.5   nf=2  ad=2.9    as=5.8    pd=20.58   ps=41.16   $ weak inversion at the standing current
+* The amplifier output ncg and the cascode gate gcas are separate ports,
+* joined in the top cell, so a bench can break the loop there.
+xmcas    vint   gcas   nsum   vss  sky130_fd_pr__nfet_01v8_lvt    w=20     l=0.5   nf=2  ad=2.9    as=5.8    pd=20.58   ps=41.16   $ weak inversion at the standing current
 xmra     ncg    nsum   vss    vss  sky130_fd_pr__nfet_01v8_lvt    w=2      l=2           ad=0.58   as=0.58   pd=4.58    ps=4.58    $ holds nsum near 0.6 V
 xmral    ncg    pb     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=2      l=2           ad=0.58   as=0.58   pd=4.58    ps=4.58    $ 2.5 uA
 xcra     ncg    vss                sky130_fd_pr__cap_mim_m3_1     w=10     l=10                                                    $ 0.2 pF, dominant pole of the cascode loop

@@ -145,19 +145,25 @@ def jitter():
 # Input stage
 # ------------------------------------------------------------------------------
 
-def stability():
+def tian_margins(prefix, keys):
+    """Phase margin and unity-gain frequency of each probe pair prefix_KEY_voltage/current.txt."""
     margins, unities = {}, {}
-    for code in (0, 32, 63):
-        names = ["frequency", "v_re", "v_im", "i_re", "i_im"]
-        first = read(f"stability_{code}_voltage.txt", names)
-        second = read(f"stability_{code}_current.txt", names)
+    names = ["frequency", "v_re", "v_im", "i_re", "i_im"]
+    for key in keys:
+        first = read(f"{prefix}_{key}_voltage.txt", names)
+        second = read(f"{prefix}_{key}_current.txt", names)
         if not np.array_equal(first["frequency"], second["frequency"]):
-            raise MeasurementError(f"stability runs at code {code} differ in frequency")
+            raise MeasurementError(f"{prefix} runs at {key} differ in frequency")
         t = loop.tian_loop_gain(waveform.complex_column(first, "v_re", "v_im"),
                                 waveform.complex_column(first, "i_re", "i_im"),
                                 waveform.complex_column(second, "v_re", "v_im"),
                                 waveform.complex_column(second, "i_re", "i_im"))
-        margins[code], unities[code] = loop.phase_margin(first["frequency"], t)
+        margins[key], unities[key] = loop.phase_margin(first["frequency"], t)
+    return margins, unities
+
+
+def stability():
+    margins, unities = tian_margins("stability", (0, 32, 63))
     for code in margins:
         say("phase_margin_deg", margins[code])
         say("unity_mhz", unities[code] * 1e-6)
@@ -287,9 +293,67 @@ def loops():
     say("timing_holder_overshoot_pct", max(timing))
 
 
+def cascode():
+    """Regulated cascode at nsum: worst phase margin over both ranges."""
+    margins, unities = tian_margins("cascode", (0, 1))
+    selected, margin = loop.worst(margins, "min")
+    for key in margins:
+        say(f"phase_margin_range{key}_deg", margins[key])
+    say("phase_margin_deg", margin)
+    say("unity_mhz", unities[selected] * 1e-6)
+
+
+SWING_V = 0.9
+SWING_STEP_V = 0.1
+
+
+def swing_conductance(voltage, baseline, into_node):
+    """Largest conductance in S over the swing, from the current into the node against its voltage.
+
+    The swing from the baseline down to SWING_V below it is cut into steps of
+    SWING_STEP_V; in each the least-squares slope of the current against the
+    voltage is taken. A current that falls as the voltage rises is a
+    positive conductance.
+    """
+    voltage, into_node = np.asarray(voltage, dtype=float), np.asarray(into_node, dtype=float)
+    bottom = baseline - SWING_V
+    if voltage.min() > bottom + 0.01 or voltage.max() < baseline - SWING_STEP_V:
+        raise MeasurementError(
+            f"vint covers {voltage.min():.3f} to {voltage.max():.3f} V, not the swing {bottom:.3f} to {baseline:.3f} V")
+    worst = 0.0
+    edges = np.arange(bottom, baseline - 1e-9, SWING_STEP_V)
+    for low in edges:
+        inside = (voltage >= low) & (voltage < min(low + SWING_STEP_V, baseline))
+        if inside.sum() < 5:
+            raise MeasurementError(f"vint has {inside.sum()} samples between {low:.3f} and {low + SWING_STEP_V:.3f} V")
+        slope, _ = linearity.fit_line(voltage[inside], into_node[inside])
+        worst = max(worst, -slope)
+    return worst
+
+
+def vint_conductance():
+    """Conductance of the sources on vint while it ramps back after the test current."""
+    figures = {}
+    for selected in (0, 1):
+        table = read(f"vint_{selected}.txt", ["time", "v(vint)", "v(vth_e)", "v(mark)", "return_a", "standing_a", "cascode_a"])
+        start = pulse_starts(table)[0]
+        baseline = float(np.interp(start - 2e-6, table["time"], table["v(vth_e)"]))
+        ramp = table["time"] >= start
+        rising = np.flatnonzero(ramp & (table["v(vint)"] >= baseline - 0.01))
+        if not rising.size:
+            raise MeasurementError(f"{table.path}: vint does not come back to the baseline")
+        ramp &= table["time"] < table["time"][rising[0]]
+        into_node = table["return_a"] + table["standing_a"] - table["cascode_a"]
+        figures[selected] = swing_conductance(table["v(vint)"][ramp], baseline, into_node[ramp])
+    for selected in figures:
+        say(f"conductance_range{selected}_ns", figures[selected] * 1e9)
+    say("conductance_ns", loop.worst(figures, "max")[1] * 1e9)
+
+
 BENCHES = {
     "channel": channel, "sim": sim, "discrimination": discrimination, "jitter": jitter,
     "stability": stability, "powerup": powerup, "tot": tot, "dac": dac, "loops": loops, "energy": energy,
+    "cascode": cascode, "vint": vint_conductance,
 }
 
 

@@ -1,0 +1,55 @@
+* meltot bench: loop gain of the regulated cascode at nsum, both ranges
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/meltot_channel.spice
+.include sipm.spice
+.include fixture.spice
+.include pins.spice
+
+.param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
+.param probe_v=1 probe_i=0
+
+* ------------------------------------------------------------------------------
+* Channel blocks, with the cascode amplifier output and the cascode gate apart
+* ------------------------------------------------------------------------------
+xbias   vdd 0 ibias nb pb                                               meltot_bias
+xinput  vdd 0 in vreg boost boost mg vt nb pb                           meltot_input_stage
+xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb                  meltot_dac
+xtdisc  vdd 0 vt vth_t t_out nb pb                                      meltot_timing_disc
+xepath  vdd 0 mg range vth_e e_out vint dsense dref nb pb ncg gcas      meltot_energy_path
+xedisc  vdd 0 dsense dref e_out nb pb                                   meltot_energy_disc
+xtload  t_out vdd 0 meltot_output_load
+xeload  e_out vdd 0 meltot_output_load
+xsipm   in cathode fired meltot_sipm nfired=1
+vcath   cathode 0 31.81
+
+* Tian probe at the amplifier output: series voltage, then injected current
+vprobe  ncg gcas dc 0 ac {probe_v}
+iprobe  0 ncg dc 0 ac {probe_i}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach selected 0 1
+  alterparam range_level = $selected
+  alterparam probe_v = 1
+  alterparam probe_i = 0
+  reset
+  ac dec 20 1k 10G
+  let v_re = real(v(ncg))
+  let v_im = imag(v(ncg))
+  let i_re = real(i(vprobe))
+  let i_im = imag(i(vprobe))
+  wrdata cascode_{$selected}_voltage.txt v_re v_im i_re i_im
+
+  alterparam probe_v = 0
+  alterparam probe_i = 1
+  reset
+  ac dec 20 1k 10G
+  let v_re = real(v(ncg))
+  let v_im = imag(v(ncg))
+  let i_re = real(i(vprobe))
+  let i_im = imag(i(vprobe))
+  wrdata cascode_{$selected}_current.txt v_re v_im i_re i_im
+end
+.endc
+.end
