@@ -161,8 +161,8 @@ xch      hold   vdd                sky130_fd_pr__cap_mim_m3_1     w=90     l=90 
 * the holder and the DC solvers meet no comparator inside its loop. The
 * reference is steered ahead of its cascode, so switching it draws no
 * charge from hold.
-xmrs1    rsr    dsense vss    vss  sky130_fd_pr__nfet_01v8        w=4.2    l=1           ad=1.218  as=1.218  pd=8.98    ps=8.98    $ pulls rsr low once dsense is above about 0.6 V
-xmrs2    rsr    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=15     l=4           ad=4.35   as=4.35   pd=30.58   ps=30.58   $ ten return units as load
+xmrs1    rsr    dsense vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=1           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ pulls rsr low once dsense is above about 0.6 V; small, light load on dsense
+xmrs2    rsr    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit as load
 xmrs3    rsp    rsr    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum inverters
 xmrs4    rsp    rsr    vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmrs5    rsn    rsp    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
