@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Input branch: bias source, common gate, mirror master
 * ------------------------------------------------------------------------------
-xmbias1 in   pbs  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=960 l=2   nf=32 ad=139 as=144 pd=1021 ps=1053 $ 600 uA in two halves at a quarter of the unit density, saturated 0.2 V under vdd at ss_hot
-xmbias2 in   pbs  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=960 l=2   nf=32 ad=139 as=144 pd=1021 ps=1053
+xmbias1 in   pbs  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=960 l=2   nf=40 ad=139 as=146 pd=972  ps=1020 $ 600 uA in two halves at a quarter of the unit density, saturated 0.2 V under vdd at ss_hot
+xmbias2 in   pbs  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=960 l=2   nf=40 ad=139 as=146 pd=972  ps=1020
 xmcg    mg   cg   in   in   sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=16 ad=69.6 as=74.0 pd=512 ps=544 $ 1.25 uA/um, gm near 6.5 mS; own well on in, so no body effect
 xmmst1  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1 $ master, 8 units interleaved with the copy; Vgs near 0.59 V, below the common gate's drain limit at code 0
 xmmst2  mg   mg   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5 nf=2  ad=4.35 as=4.64 pd=34   ps=36.1

@@ -608,7 +608,7 @@ def draw_timing_disc(c):
 # ==============================================================================
 
 INPUT_STAGE_DEVICES = {
-    "plvt_w30_l2_nf8":     mos("pfet_01v8_lvt", 30, 2, 8),
+    "plvt_w24_l2_nf40":    mos("pfet_01v8_lvt", 24, 2, 40),
     "plvt_w30_l0p35_nf16": mos("pfet_01v8_lvt", 30, 0.35, 16),
     "plvt_w16_l2_nf4":     mos("pfet_01v8_lvt", 16, 2, 4),
     "plvt_w8_l2":          mos("pfet_01v8_lvt", 8, 2),
@@ -890,46 +890,48 @@ def draw_input_stage(c):
     c.label("vt", "met2", x_of(rt_low), y_vt)
 
     # --------------------------------------------------------------------------
-    # Well B: bias source, fixed timing load, cascode bias source
+    # Well B: fixed timing load, cascode bias source, bias source
     # --------------------------------------------------------------------------
     well_b = snap(well_cg_right + WELL_SPACE)
-    # bias source in two halves with well taps beside each, so that no part of
-    # its 30 um fingers lies more than 15 um from a tap
-    bias_left = c.place("plvt_w30_l2_nf8", well_b + WELL_OVER + TAP_WIDTH + TAP_GAP, y_p)
-    splits = [snap(bias_left.diff.right + TAP_GAP)]
-    bias_right = c.place("plvt_w30_l2_nf8", splits[0] + TAP_WIDTH + TAP_GAP, y_p)
-    splits.append(snap(bias_right.diff.right + TAP_GAP))
-    top = bias_left.diff.top
-    fixed_load = c.place("plvt_w16_l2_nf4", splits[1] + TAP_WIDTH + TAP_GAP, top - 16)
+    # bias source in two halves of 24 um fingers: the rail and the top strip
+    # of the ring reach every part of them within 15 um, so no tap strip
+    # splits them
+    top = snap(y_p + 24)
+    fixed_load = c.place("plvt_w16_l2_nf4", well_b + WELL_OVER + TAP_WIDTH + TAP_GAP, top - 16)
     cascode_source = c.place("plvt_w8_l2", fixed_load.diff.right + 1.6, top - 8)
+    bias_left = c.place("plvt_w24_l2_nf40", cascode_source.diff.right + 1.6, y_p)
+    bias_right = c.place("plvt_w24_l2_nf40", bias_left.diff.right + DEVICE_GAP, y_p)
     ring_b = c.tap_ring(db.DBox(well_b + WELL_OVER + TAP_WIDTH, y_p - TAP_GAP,
-                                snap(max(cascode_source.diff.right + TAP_GAP, timing_load.bbox.right)), snap(bias_left.gate.top + 0.5)), "n")
+                                snap(bias_right.diff.right + TAP_GAP), snap(bias_left.gate.top + 0.5)), "n")
     rail_b = ring_b[0]
     well_b_right = snap(ring_b[3].right + WELL_OVER - (RAIL_WIDTH - TAP_WIDTH) / 2)
     c.box("nwell", well_b, y_well, well_b_right, ring_b[1].top + WELL_OVER - (RAIL_WIDTH - TAP_WIDTH) / 2)
-    y_tap = snap(y_p - TAP_GAP)
-    for x in splits:
-        c.tap_strip(x, y_tap, x + TAP_WIDTH, top - 0.1, "n")
-        c.box("li", x + TAP_WIDTH / 2 - 0.085, y_tap - 0.2, x + TAP_WIDTH / 2 + 0.085, y_tap + 0.1)
-    for first, last in ((bias_left, bias_left), (bias_right, bias_right), (fixed_load, cascode_source)):
+    for first, last in ((fixed_load, cascode_source), (bias_left, bias_right)):
         box = first.diff + last.diff
         c.around("psdm", box, IMPLANT_OVER)
         c.around("lvtn", box, 0.18)
-    drop(c, bias_left.sd[0::2] + bias_right.sd[0::2] + fixed_load.sd[0::2] + cascode_source.sd[:1], y_of(rail_b))
+    drop(c, fixed_load.sd[0::2] + cascode_source.sd[:1] + bias_left.sd[0::2] + bias_right.sd[0::2], y_of(rail_b))
     c.label("vdd", "met1", well_b_right - 1.0, y_of(rail_b))
 
-    pbf = bar(c, [bias_left, bias_right, fixed_load])
+    pbf = bar(c, [fixed_load])
     c.label("pbf", "met1", x_of(pbf), y_of(pbf))
+    pbs = bar(c, [bias_left, bias_right])
+    c.label("pbs", "met1", x_of(pbs), y_of(pbs))
     cascode_source_gate = cascode_source.gates[0]
     c.label("pb", "met1", x_of(cascode_source_gate), y_of(cascode_source_gate))
 
-    # in: bias source drains, common-gate sources and ring, booster input
+    # in: common-gate sources and ring, bias source drains, over the loads on
+    # met3, booster input
     y_in_p = y_p + 15.0
     left_side, right_side = ring[2], ring[3]
-    track(c, y_in_p, common_gate.sd[0::2] + bias_left.sd[1::2] + bias_right.sd[1::2],
-          [x_of(left_side), x_of(right_side)])
+    track(c, y_in_p, common_gate.sd[0::2], [x_of(left_side), x_of(right_side)])
     c.via1(x_of(left_side), y_in_p)
     c.via1(x_of(right_side), y_in_p)
+    x_bias_in = x_of(bias_left.sd[1])
+    c.via2(x_of(right_side), y_in_p)
+    c.stack(x_bias_in, y_in_p)
+    c.hwire("met3", y_in_p, x_of(right_side), x_bias_in, M3_WIRE)
+    track(c, y_in_p, bias_left.sd[1::2] + bias_right.sd[1::2])
     x_in = snap(x_of(in_bar) + 0.3)
     c.via1(x_in, y_of(in_bar), across=True)
     c.vwire("met2", x_in, y_of(in_bar), y_in, M2_WIRE)
@@ -944,7 +946,7 @@ def draw_input_stage(c):
     for strip in fixed_load.sd[1::2]:
         c.stack(x_of(strip), y_vt_p)
     c.via2(x_vt, y_vt)
-    c.spine([(x_vt, y_vt), (x_vt, y_vt_p), (x_of(fixed_load.sd[-2]), y_vt_p)])
+    c.spine([(x_vt, y_vt), (x_vt, y_vt_p), (x_of(fixed_load.sd[1]), y_vt_p)])
 
     # ncas from the cascode bias source down to the channel
     y_ncas = y_in
