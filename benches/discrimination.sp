@@ -5,15 +5,15 @@
 .include fixture.spice
 .include harness.spice
 
-.param vdd=1.8 code=32 range_level=0 threshold=0 settled=0
+.param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
 .param level_run=1
 
 * 80 fC for the level, then 160 fC and 40 fC against it
-xlevel  cathode fired meltot_fire_once n={0.5*level_run}       t0=32u
-xone    cathode fired meltot_fire_once n={1.0*(1-level_run)}   t0=32u
-xquart  cathode fired meltot_fire_once n={0.25*(1-level_run)}  t0=34u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run}       t0=2u
+xone    cathode fired meltot_fire_once n={1.0*(1-level_run)}   t0=2u
+xquart  cathode fired meltot_fire_once n={0.25*(1-level_run)}  t0=4u
 * marker for the post-processing, through 0.5 V at each avalanche
-vmark   mark 0 pwl(0 0 31.9995u 0 32.0005u 1 32.1u 1 32.101u 0 33.9995u 0 34.0005u 1 34.1u 1 34.101u 0)
+vmark   mark 0 pwl(0 0 1.9995u 0 2.0005u 1 2.1u 1 2.101u 0 3.9995u 0 4.0005u 1 4.1u 1 4.101u 0)
 rmark   mark 0 1meg
 
 .control
@@ -21,9 +21,9 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC: the lowest vt of a half pixel
-tran 0.05n 32.5u 0 1n
-meas tran vt_idle   avg v(xchan.vt) from=31.8u to=31.99u
-meas tran vt_level  min v(xchan.vt) from=32u   to=32.2u
+tran 0.05n 2.5u 0 1n
+meas tran vt_idle   avg v(xchan.vt) from=1.8u to=1.99u
+meas tran vt_level  min v(xchan.vt) from=2u   to=2.2u
 let level_80fc_mv = (vt_idle - vt_level)*1e3
 print level_80fc_mv
 alterparam threshold = $&vt_level
@@ -31,7 +31,7 @@ alterparam level_run = 0
 reset
 
 * one pixel and a quarter pixel at that threshold
-tran 0.05n 35u 0 1n
+tran 0.05n 5u 0 1n
 wrdata discrimination.txt v(t_out) v(xchan.vt) v(mark)
 .endc
 .end

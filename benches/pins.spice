@@ -5,10 +5,6 @@
 * is the corner's vdd times supply_scale (1 unless a deck sweeps it). With
 * settled=0 the supply, bias current and thresholds ramp up from 0 in 1 us.
 * Pins are driven through 1 kOhm.
-*
-* Transients start from power-up (settled=0) and fire after 30 us, because the
-* baseline holder's latched state is also a DC solution, and at ss_cold the
-* operating point lands in it.
 
 .param supply_scale=1
 .param supply={vdd*supply_scale}

@@ -5,23 +5,23 @@
 .include fixture.spice
 .include harness.spice
 
-.param vdd=1.8 code=32 range_level=0 threshold=0 settled=0
+.param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
 .param level_run=1
 
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=32u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
 
 .control
 * level of 80 fC
-tran 0.05n 32.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=32u to=32.2u
+tran 0.05n 2.5u 0 1n
+meas tran vt_level min v(xchan.vt) from=2u to=2.2u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 reset
 
-* idle, 35 to 40 us after power-up; the bias source hangs on vdd, so its power counts
-tran 1n 40u 0 10n
-meas tran supply_current avg i(vdd) from=35u to=40u
-meas tran supply_volts   avg v(vdd) from=35u to=40u
+* idle, 5 to 10 us from the operating point; the bias source hangs on vdd, so its power counts
+tran 1n 10u 0 10n
+meas tran supply_current avg i(vdd) from=5u to=10u
+meas tran supply_volts   avg v(vdd) from=5u to=10u
 let power_mw = -supply_current*supply_volts*1e3
 print power_mw
 .endc

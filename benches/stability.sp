@@ -15,12 +15,9 @@
 xtdisc  vdd 0 vt vth_t t_out nb pb                          meltot_timing_disc
 xtload  t_out vdd 0 meltot_output_load
 
-* The energy path loads mg only through the gates of its two copies, so they
-* stand in for it here: the whole path's operating point at ss_cold lands in
-* the baseline holder's latched state through a transient that may not end.
-xcopyl  copy mg 0 0   sky130_fd_pr__nfet_01v8_lvt w=30   l=0.5 nf=8 ad=4.35  as=5.44  pd=32.3 ps=40.4
-xcopyh  copy mg 0 0   sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5      ad=1.087 as=1.087 pd=8.08 ps=8.08
-vcopy   copy 0 0.48
+xepath  vdd 0 mg range vth_e e_out vint dsense dref nb pb ncas ncas   meltot_energy_path
+xedisc  vdd 0 dsense dref e_out nb pb                       meltot_energy_disc
+xeload  e_out vdd 0 meltot_output_load
 
 * Tian probe at the booster output: series voltage, then injected current
 vprobe  boost cg dc 0 ac {probe_v}
