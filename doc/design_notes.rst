@@ -512,3 +512,98 @@ Moving a marker breakpoint by 5 ns changed the slope at ff_hot from 21.4 to
 netlist. The bench now places breakpoints every 10 ps for 4 ns from each
 avalanche, which gives 23.2 mV/ns and 69 ps there and adds under two minutes
 to the run.
+
+6 Crossed corners
+=================
+
+Each block's shortest bench was run once, outside the sign-off run, at six
+corners that the specification's ranges allow beyond the five sign-off
+corners: ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, ss with resistors and
+capacitors low (at 85 C and at -20 C, 1.62 V), and ff with them high (at
+-20 C and at 85 C, 1.98 V). They ran with ``signoff sim`` from a scratch copy
+of ``signoff/meltot.toml`` whose only change is that corner list, on the
+extracted input stage and timing discriminator and the schematic of the other
+blocks, without mismatch. The table gives the worst figure of each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - ss, -20 C, 1.98 V
+     - ff, 85 C, 1.62 V
+     - ss low RC, 85 C
+     - ss low RC, -20 C
+     - ff high RC, -20 C
+     - ff high RC, 85 C
+   * - zin at 10 MHz, worst code
+     - 28.8 Ohm
+     - 50.0 Ohm
+     - 51.0 Ohm
+     - 40.1 Ohm
+     - 30.8 Ohm
+     - 41.6 Ohm
+   * - input headroom at code 63
+     - 326 mV
+     - 241 mV
+     - 214 mV
+     - 221 mV
+     - 344 mV
+     - 330 mV
+   * - phase margin, worst code
+     - 89.7 deg
+     - 81.3 deg
+     - 79.4 deg
+     - 79.9 deg
+     - 94.6 deg
+     - 89.4 deg
+   * - DAC span
+     - 0.665 V
+     - 0.521 V
+     - 0.505 V
+     - 0.460 V
+     - 0.687 V
+     - 0.738 V
+   * - fires at 160 fC, silent at 40 fC
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - energy decision (idle, one pixel, eight LYSO pixels)
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - holder residual, worst of codes and ranges
+     - 1.3 nA
+     - 219 nA
+     - 1.4 nA
+     - 1.2 nA
+     - 1.7 nA
+     - 2.1 nA
+
+Three cases fail, and each stands in ``signoff/pending``:
+
+* The DAC span is 0.460 V with ss devices and low resistors at -20 C. The
+  span is the unit current times a res_high_po, and the unit current comes
+  from the ideal bias current, so the span follows the resistor corner and
+  its temperature coefficient from 0.46 to 0.74 V. The window at ss_hot
+  leaves no room for a larger resistor.
+* The input impedance at code 0 reaches 51.0 Ohm with ss devices and low
+  resistors at 85 C, and 50.0 Ohm with ff devices at 85 C and 1.62 V
+  (up to 51.8 Ohm over 10 mismatch samples, finding N1 of the design
+  review). The code-0 margin of the common gate is 63 uA times a
+  res_high_po, which is lowest there, and the common gate leaves
+  saturation.
+* With ff devices at 85 C and 1.62 V the operating point of the low range
+  lands with the clamp released and ``e_out`` high: the nulling source
+  carries 67.7 uA against the copy's 69.5 uA, and the holder stays at
+  1.12 V. The baseline bench then reads a residual of 219 nA.
+
+The planned fix for the first two is a unit current that tracks the
+resistor, from a flat-in-temperature voltage over a res_high_po, which leaves
+the window room for a larger code-0 margin.
