@@ -478,8 +478,9 @@ DRC found gaps in the corners of local-interconnect tap rings, narrow metal 1
 left by a generator's own resistor guard ring, vias off the 5 nm grid, tap
 contacts 0.165 um apart where a strip's middle fell off the grid, resistor
 implants closer than 0.84 um, and a metal 3 pad within 1.34 um of a MIM plate.
-Magic's latch-up rules needed a well-tap strip beside each half of the input
-bias source and a substrate tap strip over the NMOS row. LVS found ``vt`` and
+Magic's latch-up rules (every diffusion within 15 um of a tap) needed a
+substrate tap strip over the NMOS row, and the input bias source is drawn in
+24 um fingers so that its well's tap ring reaches every part. LVS found ``vt`` and
 ``in`` on the same track over the bias source and the ``bout`` spine crossing
 the ``boost`` track. Each was redrawn. Magic's generator also reuses an old
 ``.mag`` of the same name, so the script draws its devices in an empty
@@ -497,10 +498,11 @@ tt moved by under 1 % (zin bench, schematic).
 5.4 Parasitics of the input stage
 ---------------------------------
 
-The extraction puts 194 fF of wiring on ``in``, 132 fF on ``mg`` and 26 fF on
-``vt``, about 60 fF of it between the common gate's source and drain strips.
-At tt they cost 4.7 ps of jitter against the schematic (jitter bench), spread
-over ``in`` and ``mg``.
+The extraction puts 381 fF of wiring on ``in``, 132 fF on ``mg`` and 27 fF on
+``vt``. Most of the capacitance on ``in`` lies inside the wide bias source
+(149 fF to its gate, 106 fF to vdd), and about 60 fF lies between the common
+gate's source and drain strips. At tt the extraction costs about 6 ps of
+jitter against the schematic (jitter bench, 63.9 against 57.6 ps).
 
 4.7 Slope read between samples 0.5 ns apart
 -------------------------------------------
