@@ -32,12 +32,59 @@ def benches(config):
     return {entry["name"] for entry in settings.get("bench", [])}
 
 
+# ------------------------------------------------------------------------------
+# View of a bench: which drawn blocks it places
+# ------------------------------------------------------------------------------
+
+def placed_cells(deck, seen=None):
+    """Subcircuit names instantiated by a deck and the files it includes from
+    its own folder (the cells folder is left out, so the top cell's wiring
+    counts as one instance of meltot_channel)."""
+    deck = Path(deck)
+    seen = seen if seen is not None else set()
+    if deck in seen:
+        return set()
+    seen.add(deck)
+    names = set()
+    for line in deck.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".include" and len(words) > 1:
+            included = deck.parent / words[1].strip("'\"")
+            if included.parent.resolve() == deck.parent.resolve() and included.exists():
+                names |= placed_cells(included, seen)
+        elif words[0][0] in "xX":
+            names.add(next((word for word in reversed(words[1:]) if "=" not in word), ""))
+    return names
+
+
+def views(config):
+    """Bench name to 'extracted core' where it places a drawn block, else
+    'schematic'. The top cell meltot_channel holds every block."""
+    settings = tomllib.loads(Path(config).read_text())
+    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    root = Path(config).resolve().parent.parent
+    found = {}
+    for entry in settings.get("bench", []):
+        if not drawn or "deck" not in entry:
+            found[entry["name"]] = "schematic"
+            continue
+        placed = placed_cells(root / entry["deck"])
+        if "meltot_channel" in placed or placed & drawn:
+            found[entry["name"]] = "extracted core"
+        else:
+            found[entry["name"]] = "schematic"
+    return found
+
+
 def table(config, values):
     known = benches(config)
+    view_of = views(config)
     measured = defaultdict(list)
     with open(values, newline="") as stream:
         for entry in csv.DictReader(stream):
-            measured[entry["row"]].append((entry["where"], float(entry["value"]), entry["netlist"]))
+            measured[entry["row"]].append((entry["where"], float(entry["value"]), entry.get("netlist", "")))
 
     lines = ["| Row | Limit | tt | Worst (where) | View | Bench | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows(config):
@@ -52,7 +99,8 @@ def table(config, values):
             bars = [value - row["min"]] if "min" in row else []
             return min(bars + ([row["max"] - value] if "max" in row else []))
 
-        where, worst, view = min(found, key=lambda entry: margin(entry[1]))
+        where, worst, _ = min(found, key=lambda entry: margin(entry[1]))
+        view = view_of.get(bench, "schematic")
         typical = [value for place, value, _ in found if place == "tt"]
         typical_text = f"{min(typical, key=margin):.4g}" if typical else ""
         status = "met" if margin(worst) >= 0 else "missed"

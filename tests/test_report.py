@@ -36,7 +36,33 @@ def test_row_of_a_bench_that_broke_is_not_called_unbuilt(tmp_path):
     assert "| noise | max 5 | | | | ac | no value at every corner |" in lines
 
 
-def test_view_is_that_of_the_worst_value(tmp_path):
-    views = {("gain", "ss_hot"): "extracted"}
-    lines = write_case(tmp_path, [("gain", "tt", 45), ("gain", "ss_hot", 41), ("noise", "tt", 4)], views)
-    assert "| gain | min 40 dB | 45 | 41 (ss_hot) | extracted | ac | met |" in lines
+def write_drawn_case(folder, deck_lines):
+    (folder / "signoff").mkdir()
+    (folder / "benches").mkdir()
+    (folder / "benches" / "ac.sp").write_text("* ac bench\n.include blocks.spice\n")
+    (folder / "benches" / "blocks.spice").write_text("\n".join(deck_lines) + "\n")
+    (folder / "benches" / "dc.sp").write_text("* dc bench\nxbias vdd 0 ibias nb pb meltot_bias\n")
+    config = folder / "signoff" / "config.toml"
+    config.write_text('[[cell]]\nname = "meltot_input_stage"\nlayout = "build/a.gds"\n'
+                      '[[bench]]\nname = "ac"\ndeck = "benches/ac.sp"\n'
+                      '[[bench]]\nname = "dc"\ndeck = "benches/dc.sp"\n'
+                      '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 40\n'
+                      '[[spec]]\nname = "level"\nfigure = "dc.level_v"\nmax = 1\n')
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,45,,schematic\nlevel,tt,0.5,,schematic\n")
+    return report.table(config, folder / "values.csv").split("\n")
+
+
+def test_bench_placing_a_drawn_block_reads_extracted(tmp_path):
+    lines = write_drawn_case(tmp_path, ["xinput vdd 0 in vreg boost cg mg vt nbf pbf pbs pb meltot_input_stage"])
+    assert "| gain | min 40 | 45 | 45 (tt) | extracted core | ac | met |" in lines
+    assert "| level | max 1 | 0.5 | 0.5 (tt) | schematic | dc | met |" in lines
+
+
+def test_top_cell_holds_the_drawn_blocks(tmp_path):
+    lines = write_drawn_case(tmp_path, ["xchan vdd 0 in ibias meltot_channel", "* meltot_input_stage in a comment"])
+    assert "| gain | min 40 | 45 | 45 (tt) | extracted core | ac | met |" in lines
+
+
+def test_schematic_blocks_alone_read_schematic(tmp_path):
+    lines = write_drawn_case(tmp_path, ["xdac vdd 0 code vreg meltot_dac"])
+    assert "| gain | min 40 | 45 | 45 (tt) | schematic | ac | met |" in lines
