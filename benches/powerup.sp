@@ -1,14 +1,21 @@
-* meltot bench: power-up from a 1 us supply and bias ramp
+* meltot bench: power-up from a 1 us supply and bias ramp, with a probe charge
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/meltot_channel.spice
 .include sipm.spice
 .include fixture.spice
 .include harness.spice
 
-.param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
-.param level_run=1
+.param vdd=1.8 code=32 range_level=1 threshold=0 settled=1
+.param level_run=1 probe_run=0 probe_at=20u
 
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
+* ------------------------------------------------------------------------------
+* Charges
+* ------------------------------------------------------------------------------
+* The probe is 80 LYSO pixels in the high range (12.8 pC), fired at probe_at
+* after power-up and again 50 us later, when the holder has long settled.
+xlevel  cathode fired meltot_fire_once n={0.5*level_run}  t0=2u
+xprobe  cathode fired meltot_fire_lyso n={80*probe_run}   t0={probe_at}
+xlater  cathode fired meltot_fire_lyso n={80*probe_run}   t0={probe_at+50u}
 
 .control
 set wr_singlescale
@@ -20,10 +27,103 @@ meas tran vt_level min v(xchan.vt) from=2u to=2.2u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 
-* everything from 0 V
+* everything from 0 V, no charge
 alterparam settled = 0
 reset
-tran 1n 30u 0 5n
-wrdata powerup.txt v(in) v(t_out) v(e_out) v(xchan.vint) v(vdd)
+tran 1n 40u 0 5n
+wrdata powerup.txt v(in) v(t_out) v(e_out) v(xchan.vint)
+let half_v = 0.5*v(vdd)[length(v(vdd))-1]
+set half = "$&half_v"
+
+* ------------------------------------------------------------------------------
+* Probe search
+* ------------------------------------------------------------------------------
+* The earliest probe time whose ToT lies within 1 % of the later one is found
+* by bisection between 2 and 24 us to 0.5 us, so the time found is at most
+* 0.5 us late; 24 us is tried first and 2 us next. Every ToT is written out
+* and the post-processing judges the 1 % again from the file.
+setplot new
+set store = $curplot
+let probe_index = 0*vector(8)
+let probe_us = 0*vector(8)
+let tot_us = 0*vector(8)
+let later_us = 0*vector(8)
+let low = 2e-6
+let high = 24e-6
+let tries = 0
+let finished = 0
+alterparam probe_run = 1
+while finished eq 0
+  if tries eq 0
+    let at = high
+  else
+    if tries eq 1
+      let at = low
+    else
+      let at = (low + high)/2
+    end
+  end
+  let stop = at + 53e-6
+  let later_at = at + 49e-6
+  set at_text = "$&at"
+  set stop_text = "$&stop"
+  set later_text = "$&later_at"
+  alterparam probe_at = $at_text
+  reset
+  tran 1n $stop_text 0 10n
+
+  * A meas that finds no edge leaves its vector as set here.
+  let first_up = -1
+  let first_down = -1
+  let later_up = -1
+  let later_down = -1
+  meas tran first_up when v(e_out)=$half rise=1 td=$at_text
+  meas tran first_down when v(e_out)=$half fall=1 td=$at_text
+  meas tran later_up when v(e_out)=$half rise=1 td=$later_text
+  meas tran later_down when v(e_out)=$half fall=1 td=$later_text
+  let first = first_down - first_up
+  let later = later_down - later_up
+  let first_sound = (first_up gt $at_text) and (first_up lt $later_text) and (first_down gt first_up) and (first_down lt $later_text)
+  let later_sound = (later_up gt $later_text) and (later_down gt later_up)
+  let ratio = first/(later + 1e-12*(later eq 0))
+  let within = first_sound and later_sound and (abs(ratio - 1) le 0.01)
+  let first_us = first_sound*first*1e6
+  let later_tot_us = later_sound*later*1e6
+  set first_text = "$&first_us"
+  set later_tot_text = "$&later_tot_us"
+  set within_text = "$&within"
+
+  setplot $store
+  let probe_index[tries] = tries + 1
+  let probe_us[tries] = at*1e6
+  let tot_us[tries] = $first_text
+  let later_us[tries] = $later_tot_text
+  let within = $within_text
+  if tries eq 0
+    if within eq 0
+      let finished = 1
+    end
+  else
+    if tries eq 1
+      if within eq 1
+        let finished = 1
+      end
+    else
+      if within eq 1
+        let high = at
+      else
+        let low = at
+      end
+      if high - low le 0.5e-6
+        let finished = 1
+      end
+    end
+  end
+  let tries = tries + 1
+  if tries eq 8
+    let finished = 1
+  end
+end
+wrdata powerup_probe.txt probe_us tot_us later_us
 .endc
 .end

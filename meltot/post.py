@@ -169,22 +169,68 @@ def stability():
         say("unity_mhz", unities[code] * 1e-6)
 
 
-def powerup():
-    table = read("powerup.txt", ["time", "v(in)", "v(t_out)", "v(e_out)", "v(xchan.vint)"])
+PROBE_TOLERANCE = 0.01
+
+
+def idle_settling(table):
+    """First time after which in and vint stay within 2 mV of their end and both outputs stay low.
+
+    None when the run ends unsettled.
+    """
     time = table["time"]
     unsettled = ((np.abs(table["v(in)"] - table["v(in)"][-1]) > 2e-3)
                  | (table["v(t_out)"] > supply() / 2)
                  | (table["v(e_out)"] > supply() / 2)
                  | (np.abs(table["v(xchan.vint)"] - table["v(xchan.vint)"][-1]) > 2e-3))
-    # Not settled by the end: the whole run is the figure, which misses the row.
     last = np.flatnonzero(unsettled)
     if not last.size:
-        say("settle_us", time[0] * 1e6)
-    elif last[-1] == time.size - 1:
-        print(f"{table.path}: not settled at the end of the run", file=sys.stderr)
-        say("settle_us", time[-1] * 1e6)
+        return time[0]
+    if last[-1] == time.size - 1:
+        return None
+    return time[last[-1] + 1]
+
+
+def probe_settling(table):
+    """Earliest probe time from which every later probe's ToT is within 1 % of its own later copy.
+
+    Rows with a zero probe time were not tried. Returns the time in s, or
+    None when the latest probe tried is not within the tolerance, and the
+    ToT error in % at the time returned (or at the latest probe).
+    """
+    tried = table["probe_us"] > 0
+    if not tried.any():
+        raise MeasurementError(f"{table.path}: no probe was fired")
+    at = table["probe_us"][tried] * 1e-6
+    first, later = table["tot_us"][tried], table["later_us"][tried]
+    if np.any(later <= 0):
+        raise MeasurementError(f"{table.path}: a later probe gave no finished energy pulse")
+    order = np.argsort(at)
+    at, first, later = at[order], first[order], later[order]
+    error = np.where(first > 0, (first / later - 1) * 100, -100.0)
+    within = np.abs(error) <= PROBE_TOLERANCE * 100
+
+    if not within[-1]:
+        return None, error[-1]
+    outside = np.flatnonzero(~within)
+    start = outside[-1] + 1 if outside.size else 0
+    return at[start], error[start]
+
+
+def powerup():
+    table = read("powerup.txt", ["time", "v(in)", "v(t_out)", "v(e_out)", "v(xchan.vint)"])
+    probes = read("powerup_probe.txt", ["probe_us", "tot_us", "later_us"])
+    idle = idle_settling(table)
+    probe, error = probe_settling(probes)
+
+    # Not settled: the whole idle run is the figure, which misses the row.
+    if idle is None or probe is None:
+        print(f"{table.path}: {'idle levels' if idle is None else 'probe ToT'} not settled", file=sys.stderr)
+        settle = table["time"][-1]
     else:
-        say("settle_us", time[last[-1] + 1] * 1e6)
+        settle = max(idle, probe)
+    say("idle_settle_us", (idle if idle is not None else table["time"][-1]) * 1e6)
+    say("probe_error_pct", error)
+    say("settle_us", settle * 1e6)
 
 
 # ------------------------------------------------------------------------------
