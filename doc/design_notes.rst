@@ -394,6 +394,76 @@ discriminator now has about 8 mV of hysteresis on ``dsense`` (1 uA into
 ``db`` while ``e_out`` is high). With 2 uA the mismatch run lost the
 smallest charge in two of ten samples, against one with 1 uA.
 
+3.15 Operating point in the holder's latched state
+--------------------------------------------------
+
+The baseline holder was held while ``e_out`` was high, so every state with
+``e_out`` high was also a DC solution. At ss_cold the operating point of the
+channel fell back to ngspice's transient op and landed latched (``vint`` at
+0.19 V, ``ncg`` at vdd). The watchdog did not help at DC: it acted through
+``e_out``, whose hysteresis left a fold on the solver's gmin path, and
+gmin stepping starts from ``hold`` near 0 V, the latched side. The holder
+now never sees ``e_out``. Its reference is switched by a detector on
+``dsense`` without hysteresis (``rsr``, about 0.6 V), a trickle of 10 to
+50 pA keeps raising ``hold`` while the clamp is released, and the watchdog is
+reset by ``dsense`` and re-enables a second reference unit instead of pulling
+``hold`` to vdd. At DC a released clamp therefore meets the full reference,
+and the operating point converges directly at every corner, both ranges and
+codes 0, 32 and 63 (block decks, 90 operating points with supply and
+threshold varied).
+
+3.16 Reference switched by a comparator-level threshold
+-------------------------------------------------------
+
+Switching the reference at ``dsense`` against ``dref`` (an amplifier with no
+hysteresis) kept the holder still until the comparator's own threshold, but
+left DC solutions with the clamp held near I/2 and ``e_out`` high at
+ss_cold and ss_hot, because the amplifier's linear region let the holder
+balance on a part of the reference. A detector at about 0.6 V, far below any
+clamp current that matters, has no such solution.
+
+3.17 Reference still on as the clamp releases
+---------------------------------------------
+
+With the detector loaded by one return unit, ``rsr`` took about 80 ns to
+rise after ``dsense`` fell, and the reference raised ``hold`` by 0.1 mV at
+the start of each pulse, which cut an 8 pC ToT at tt by 6 % and moved the
+range ratio at ff_hot from 7.66 to 7.49. Ten units and two inverters leave a
+0.12 mV step and a 4 % shorter ToT; the step is the same in every pulse, so
+the INL does not change.
+
+3.18 A holder flipped to start from 0 V
+---------------------------------------
+
+A holder with ``hold`` at 0 V for the strongest nulling, so that gmin
+stepping starts on the safe side, converged at every corner, but its sense
+had to come back through a PMOS mirror, whose cascode node dropped 0.3 V at
+each release and moved the nulling by about I/2, and a fast approach from
+0 V reached ``hold``'s end point before the copy current had settled at
+ss_hot and tt, which latched the clamp for some 30 us. It was not kept.
+
+3.19 Release detector loading dsense
+-----------------------------------
+
+A release detector of 4.2 um slowed ``dsense`` so that one mismatch sample of
+the energy bench at tt gave no energy pulse for one pixel. The detector is
+back to 0.42 um, and all 10 samples decide, with the smallest one-pixel ToT at
+110 ns (energy bench, tt).
+
+3.20 Conductance at vint over the whole swing
+---------------------------------------------
+
+The ``vint`` bench pulls ``vint`` from the baseline to 0.9 V below it and
+reads the current into it in 0.1 V steps with the clamp released. The sources
+give 1 to 6 nS over the middle of the swing at every corner, but within 0.3 V
+of the baseline the holder's reference resumes before the clamp holds and
+steps the current by some 100 nA, and at tt and ss_cold the bottom of the
+swing reaches ``nsum`` (about 0.6 V), where ``xmcas`` leaves saturation. The
+worst step reads up to 4984 nS, and at ss_hot ``vint`` cannot be taken the
+full 0.9 V down. The ToT INL stays under 0.7 % at every corner (tot bench),
+because the largest charge swings ``vint`` less than the bench does. The row
+stands in ``signoff/pending``.
+
 4 Benches and measurement
 =========================
 
@@ -451,6 +521,48 @@ an LVS mismatch, not as a moved figure. The circuit fault now removes one of
 the 32 unit sources of the DAC's top bit, a block that stays schematic, which
 leaves a DNL of -1.0 LSB at code 32 (dac bench, tt).
 
+4.7 Slope read between samples 0.5 ns apart
+-------------------------------------------
+
+The jitter bench's slope run steps at most 0.5 ns, and near the 80 fC level
+ngspice took steps of 260 ps and more across an edge that lasts about 1 ns.
+Moving a marker breakpoint by 5 ns changed the slope at ff_hot from 21.4 to
+18.3 mV/ns, and the jitter figure from 75 to 88 ps, on the same extracted
+netlist. The bench now places breakpoints every 10 ps for 4 ns from each
+avalanche, which gives 23.2 mV/ns and 69 ps there and adds under two minutes
+to the run.
+
+4.8 Power-up probe
+------------------
+
+The power-up bench now also fires a 12.8 pC high-range probe (80 LYSO
+pixels) at a trial time and the same charge 50 us later; the settling time
+is the latest of the idle levels and the earliest probe time whose ToT is
+within 1 % of the later one, found by bisection between 2 and 24 us to
+0.5 us. With it the row reads past 24 us at ss_cold, where the probe is
+30 % short at 24 us, and at tt (2 % short at 24 us): the holder's approach
+in the high range takes ``hold`` some 1 V down from vdd at about 75 mV/us,
+and its last per cent follows with a time constant of 2 to 3 us.
+
+Two attempts at a faster holder did not hold the other rows. A 20 kOhm
+degeneration with a wider ``xmxs`` gave 19.2 us at ss_cold but 20.6 us at
+ss_hot, and pushed the clamp step overshoot to 22 % at ff_hot and the holder
+step overshoot to 38 % at ss_hot. The holder flipped to start from 0 V (note
+3.18) latched for some 30 us. The row stands in ``signoff/pending``.
+
+4.9 Work-rounds of the latched state dropped
+--------------------------------------------
+
+With the holder's latched state gone (note 3.15), every bench starts from
+the operating point and fires within a few microseconds, in place of a 1 us
+power-up ramp and 30 us of waiting. The stability bench loads ``mg`` with the
+whole energy path again, and the jitter bench's noise run keeps ``vth_t`` at
+the 80 fC level. No bench falls back to a transient operating point at the
+five sign-off corners: each run's log was read for the fallback note in
+channel, jitter, discrimination, zin, tot, energy, baseline, loops, cascode,
+vint and threshold at all five corners, and in stability and power at tt and
+ss_cold.
+
 5 Layout
 ========
 
@@ -503,17 +615,6 @@ The extraction puts 381 fF of wiring on ``in``, 132 fF on ``mg`` and 27 fF on
 (149 fF to its gate, 106 fF to vdd), and about 60 fF lies between the common
 gate's source and drain strips. At tt the extraction costs about 6 ps of
 jitter against the schematic (jitter bench, 63.9 against 57.6 ps).
-
-4.7 Slope read between samples 0.5 ns apart
--------------------------------------------
-
-The jitter bench's slope run steps at most 0.5 ns, and near the 80 fC level
-ngspice took steps of 260 ps and more across an edge that lasts about 1 ns.
-Moving a marker breakpoint by 5 ns changed the slope at ff_hot from 21.4 to
-18.3 mV/ns, and the jitter figure from 75 to 88 ps, on the same extracted
-netlist. The bench now places breakpoints every 10 ps for 4 ns from each
-avalanche, which gives 23.2 mV/ns and 69 ps there and adds under two minutes
-to the run.
 
 6 Crossed corners
 =================

@@ -23,12 +23,19 @@ time-over-threshold), in two ranges. It is hand-written SPICE on the kit's
 
 ## 1 Design
 
-The SiPM anode is bonded to `in`. A low-Vt PMOS common gate in its own well
-holds `in` at the level set by the overvoltage DAC, through a booster loop
-(regulated cascode), and passes the avalanche current to an NMOS mirror. A
-1:1 copy gives the timing node `vt`, whose idle level a slow loop holds at a
-ground-referred, temperature-flat reference. The timing discriminator fires
-`t_out` when `vt` falls below `vth_t`.
+The SiPM anode is bonded to `in`. A low-Vt PMOS common gate in its own well,
+in moderate inversion at 600 uA, holds `in` at the level set by the
+overvoltage DAC through a two-stage booster (regulated common gate) and
+passes the avalanche current to an NMOS mirror. The booster's PMOS output
+stage reaches from 0.12 V to vdd - 0.2 V, which the common gate's gate needs
+over the whole DAC window, and its resistor load keeps the booster's noise
+off the timing node. The DAC's code-0 level is a replica of the mirror master
+plus 0.13 V, so the window starts where the common gate needs room above its
+drain. A 1:1 copy gives the timing node `vt`, whose idle level a slow loop
+holds at a ground-referred, temperature-flat reference. The timing
+discriminator fires `t_out` when `vt` falls below `vth_t`. The input stage
+and the timing discriminator are drawn (`layout/draw_core.py`), and every
+channel bench simulates them from their extraction.
 
 A cascoded copy of 1/8 (range 0) or 1/64 (range 1) pulls the 2.5 pF
 integrator `vint` down from its baseline, and a constant return current of
@@ -38,7 +45,9 @@ idle, and the energy discriminator compares the clamp's own gate with a
 replica at half the return current, so `e_out` is high exactly while the
 clamp is released. A slow baseline holder nulls the copy's idle current,
 which moves with the DAC code, supply and temperature, so that only the
-return current discharges the integrator.
+return current discharges the integrator. The holder is switched by the
+clamp's release rather than by `e_out`, and keeps a small trickle while the
+clamp is released, so that no state with `e_out` high is a DC solution.
 
 The pins are listed in the table below, in the order of the top cell
 `meltot_channel`.
