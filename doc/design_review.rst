@@ -172,6 +172,36 @@ it.
        window starts where the common gate needs it.
      - ``zin`` (``zin_10meg`` at codes 0, 32 and 63, ``input_headroom``,
        ``input_headroom_mismatch``) at every corner
+   * - F3
+     - The power-up row read 11.9 us at ss_cold, yet a 12.8 pC high-range
+       pulse 22 us after power-up gave a ToT 50 % short. The settling test
+       did not include the baseline holder.
+     - medium
+     - The power-up bench fires a 12.8 pC high-range probe at the settling
+       time and again 50 us later, and settled also means their ToTs agree
+       within 1 %. The row now misses at tt, ss_cold and ss_hot; two
+       faster holders broke the loop step rows (design notes 4.8).
+     - ``powerup`` at every corner; listed in ``signoff/pending``
+   * - F4
+     - The holder's state with ``e_out`` high was a DC solution, so at
+       ss_cold the operating point of three benches converged only through
+       ngspice's transient fallback, and the benches carried work-rounds.
+     - medium
+     - The holder is switched by the clamp's release, keeps a trickle while
+       released, and its watchdog re-enables the reference, so no state with
+       ``e_out`` high is a DC solution. Benches start from the operating
+       point, and the work-rounds are gone.
+     - every bench at the five corners, without the fallback note
+   * - F5
+     - The regulated cascode at ``nsum`` had no stability figure and the
+       conductance at ``vint`` no bench row.
+     - medium
+     - Rows ``energy_cascode_loop`` (Tian probe between the amplifier
+       output and the cascode gate, both ranges) and ``vint_conductance``.
+       The loop has 71 to 75 degrees; the conductance row misses near the
+       baseline and at the bottom of the swing (design notes 3.20).
+     - ``cascode`` and ``vint`` at every corner; ``vint_conductance`` listed
+       in ``signoff/pending``
    * - F6
      - The DAC span was 0.514 V in its worst mismatch sample at tt and
        0.487 V at ff_cold, where res_high_po is at its low corner.
