@@ -117,27 +117,34 @@ notes, section 1.7.
 ## 3 Use
 
 The project needs these tools on the machine: ngspice 45, the sky130A kit
-under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and
-`signoff`, the sign-off command installed on the machine (`signoff help`).
-Only a run that ends in SIGNOFF PASS is signed off. Until then a run ends in
-SIGNOFF OPEN, and every open item stands in `signoff/pending`.
+under `$PDK_ROOT`, Magic and netgen, KLayout's Python module (`$PYTHON_EXE`,
+or the `klayout` package from PyPI), Python 3.11 with the packages of
+`requirements.txt`, and `signoff`, the sign-off command installed on the
+machine (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off.
+Until then a run ends in SIGNOFF OPEN, and every open item stands in
+`signoff/pending`.
 
 ```
-make sim     # one pixel and one 8 pC pulse at tt: prints the timing edge and ToT
-make check   # unit tests, then signoff run on every configuration in signoff/
+make sim        # one pixel and one 8 pC pulse at tt: prints the timing edge and ToT
+make layout     # GDS of the drawn core under build/layout (never committed)
+make layout-png # the layout plots in doc/
+make check      # unit tests, the layout, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what the project uses and runs `make check`, then prints
-`signoff/pending`. Run R1 took 14 minutes 40 seconds on 8 cores (112 minutes of CPU time),
-within the 30 minutes planned for CI.
+`signoff/pending`. RUN_TIME_SENTENCE
 
 ## 4 Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit per block, and the top cell `meltot_channel` |
+| layout/ | `draw_core.py`, the klayout.db script that draws the input stage and the timing discriminator |
 | benches/ | ngspice benches, the SiPM model and the fixtures around the channel |
-| meltot/ | waveform measurements and the figures each bench prints after its run |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| meltot/ | waveform measurements, the figures each bench prints after its run, the README table |
+| signoff/ | sign-off configurations (`meltot.toml` for the channel, `core.toml` for the drawn blocks), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the SiPM fixture; planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, layout plots |
+
+The layout plots are `doc/timing_disc_layout.png` and `doc/input_stage_layout.png`,
+drawn by `make layout-png` (`layout/draw_core.py --png`).
