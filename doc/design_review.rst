@@ -156,8 +156,8 @@ it.
      - Noise breakdown by device at ss_hot and ff_hot (design notes 1.9).
        Common gate in moderate inversion, a two-stage booster three times
        stronger, a resistor-loaded output stage. The slope at the 80 fC
-       level doubled, and the schematic gives 45 to 68 ps at the five
-       corners.
+       level doubled. Run R2 of the README gives 47 to 71 ps at the five
+       corners on the extracted input stage and timing discriminator.
      - ``jitter`` at every corner, judged on the extracted input stage and
        timing discriminator
    * - F2

@@ -99,8 +99,8 @@ def table(config, values):
             bars = [value - row["min"]] if "min" in row else []
             return min(bars + ([row["max"] - value] if "max" in row else []))
 
-        where, worst, _ = min(found, key=lambda entry: margin(entry[1]))
-        view = view_of.get(bench, "schematic")
+        where, worst, netlist = min(found, key=lambda entry: margin(entry[1]))
+        view = "extracted" if netlist == "layout" else view_of.get(bench, "schematic")
         typical = [value for place, value, _ in found if place == "tt"]
         typical_text = f"{min(typical, key=margin):.4g}" if typical else ""
         status = "met" if margin(worst) >= 0 else "missed"

@@ -66,3 +66,11 @@ def test_top_cell_holds_the_drawn_blocks(tmp_path):
 def test_schematic_blocks_alone_read_schematic(tmp_path):
     lines = write_drawn_case(tmp_path, ["xdac vdd 0 code vreg meltot_dac"])
     assert "| gain | min 40 | 45 | 45 (tt) | schematic | ac | met |" in lines
+
+
+def test_row_on_a_drawn_block_alone_reads_extracted(tmp_path):
+    (tmp_path / "config.toml").write_text('[[bench]]\nname = "trip"\ndeck = "trip.sp"\n'
+                                          '[[spec]]\nname = "hysteresis"\nfigure = "trip.hysteresis_mv"\nmin = 2\nmax = 5\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nhysteresis,tt,2.9,mV,layout\nhysteresis,ss_cold,2.4,mV,layout\n")
+    lines = report.table(tmp_path / "config.toml", tmp_path / "values.csv").split("\n")
+    assert "| hysteresis | min 2 max 5 | 2.9 | 2.4 (ss_cold) | extracted | trip | met |" in lines

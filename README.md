@@ -66,53 +66,68 @@ The pins are listed in the table below, in the order of the top cell
 
 ## 2 Results
 
-The table gives each row of the specification's limits and then the
+The first table gives each row of the specification's limits and then the
 project's own rows, with the figure at tt and the worst figure over the five
-corners (or the mismatch samples). Every figure comes from run R1, the full
-`signoff run signoff/meltot.toml` that `.ci/run` made of this design on a
-clean clone, and from the transistor
-schematic simulated with ngspice on the sky130A models: no block is drawn
-yet. The jitter figures are estimates from `.noise` at `vt` over the slope at
-the 80 fC level, on the schematic, not on the extracted layout that the row
-asks for. The table is generated from the run's
-`build/signoff/meltot/spec/values.csv` by `python3 -m meltot.report`.
+corners (or the mismatch samples). Every figure comes from run R2, the
+`.ci/run` of commit 5c8582a on a clean clone, simulated with ngspice on the
+sky130A models. In the view column, "extracted core" means that the bench
+ran the input stage and the timing discriminator from their extracted layout
+(capacitance only) and the other blocks from their schematic, with the
+channel's estimated wire loads between them. The jitter figures are
+estimates from `.noise` at `vt` over the slope at the 80 fC level. The tables
+are generated from the run's `build/signoff/*/spec/values.csv` by
+`python3 -m meltot.report`.
 
-| Row | Limit | tt | Worst (where) | Bench | Status |
-|---|---|---|---|---|---|
-| function_typical | min 1 | 1 | 1 (tt) | channel | met |
-| function_corners | min 1 | 1 | 1 (tt) | channel | met |
-| jitter_160fc | max 100 ps | 93.38 | 117.8 (ff_hot) | jitter | missed |
-| jitter_320fc | max 50 ps | 39.9 | 50.33 (ff_hot) | jitter | missed (stretch) |
-| fires_160fc | min 1 max 1 | 1 | 1 (tt) | discrimination | met |
-| silent_40fc | max 0 | 0 | 0 (tt) | discrimination | met |
-| discrimination_mismatch | min 1 |  | 1 (tt sample 1) | discrimination | met |
-| zin_10meg | max 50 ohm | 44.58 | 90.94 (ss_hot) | zin | missed |
-| rgc_phase_margin | min 45 deg | 71.11 | 68.81 (ff_hot) | stability | met |
-| powerup | max 20 us | 8.95 | 11.92 (ss_cold) | powerup | met |
-| tot_inl_low | max 3 % | 0.8998 | 1.178 (ss_cold) | tot | met |
-| tot_inl_high | max 3 % | 1.019 | 1.019 (tt) | tot | met |
-| range_ratio | min 7.4 max 8.6 | 7.792 | 7.656 (ff_hot) | tot | met |
-| dac_monotonic | min 1 |  | 1 (tt sample 1) | dac | met |
-| dac_dnl | min -0.9 LSB |  | -0.217 (tt sample 1) | dac | met |
-| dac_span | min 0.5 V |  | 0.5137 (tt sample 11) | dac | met |
-| power | max 6 mW | 3.087 | 3.087 (tt) | power | met |
-| model_tot_8pc_low | max 3 % | | | model | not built |
-| model_tot_8pc_high | max 3 % | | | model | not built |
-| holder_residual | max 7 nA | 1.454 | 3.909 (ss_hot) | baseline | met |
-| energy_decision_mismatch | min 1 |  | 1 (tt sample 1) | energy | met |
-| energy_decision | min 1 | 1 | 1 (tt) | energy | met |
-| clamp_step_overshoot | max 20 % | 8.106 | 10.17 (ff_hot) | loops | met |
-| holder_step_overshoot | max 20 % | 0 | 16.25 (ss_hot) | loops | met |
-| timing_holder_step_overshoot | max 20 % | 0 | 0 (tt) | loops | met |
-| timing_idle_drift | max 12 mV | 7.327 | 7.327 (tt) | threshold | met |
-| input_headroom | min 0 mV | 209.8 | -38.97 (ss_cold) | zin | missed |
+| Row | Limit | tt | Worst (where) | View | Bench | Status |
+|---|---|---|---|---|---|---|
+| function_typical | min 1 | 1 | 1 (tt) | extracted core | channel | met |
+| function_corners | min 1 | 1 | 1 (tt) | extracted core | channel | met |
+| jitter_160fc | max 100 ps | 57.59 | 70.68 (ss_hot) | extracted core | jitter | met |
+| jitter_320fc | max 50 ps | 33.09 | 42.17 (ss_hot) | extracted core | jitter | met (stretch) |
+| fires_160fc | min 1 max 1 | 1 | 1 (tt) | extracted core | discrimination | met |
+| silent_40fc | max 0 | 0 | 0 (tt) | extracted core | discrimination | met |
+| discrimination_mismatch | min 1 |  | 1 (tt sample 1) | extracted core | discrimination | met |
+| zin_10meg | max 50 ohm | 35.03 | 46.78 (ss_hot) | extracted core | zin | met |
+| rgc_phase_margin | min 45 deg | 84.94 | 81.93 (ff_hot) | extracted core | stability | met |
+| powerup | max 20 us | 40 | 40 (tt) | extracted core | powerup | missed |
+| tot_inl_low | max 3 % | 0.2779 | 0.6773 (ff_hot) | extracted core | tot | met |
+| tot_inl_high | max 3 % | 0.3052 | 0.5071 (ff_hot) | extracted core | tot | met |
+| range_ratio | min 7.4 max 8.6 | 7.727 | 7.529 (ff_hot) | extracted core | tot | met |
+| dac_monotonic | min 1 |  | 1 (tt sample 1) | extracted core | dac | met |
+| dac_dnl | min -0.9 LSB |  | -0.1348 (tt sample 5) | extracted core | dac | met |
+| dac_span | min 0.5 V |  | 0.5536 (tt sample 11) | extracted core | dac | met |
+| power | max 6 mW | 4.091 | 4.091 (tt) | extracted core | power | met |
+| model_tot_8pc_low | max 3 % | | | | model | not built |
+| model_tot_8pc_high | max 3 % | | | | model | not built |
+| holder_residual | max 7 nA | 1.557 | 2.65 (ff_hot) | extracted core | baseline | met |
+| energy_decision_mismatch | min 1 |  | 1 (tt sample 1) | extracted core | energy | met |
+| energy_decision | min 1 | 1 | 1 (tt) | extracted core | energy | met |
+| clamp_step_overshoot | max 20 % | 8.018 | 10.11 (ff_hot) | extracted core | loops | met |
+| holder_step_overshoot | max 20 % | 0 | 13.72 (ss_hot) | extracted core | loops | met |
+| timing_holder_step_overshoot | max 20 % | 0 | 0 (tt) | extracted core | loops | met |
+| timing_idle_drift | max 12 mV | 7.332 | 7.332 (tt) | extracted core | threshold | met |
+| input_headroom_mismatch | min 0 mV |  | 241.6 (tt sample 5) | extracted core | zin | met |
+| dac_span_corners | min 0.5 V | 0.5932 | 0.5155 (ff_cold) | extracted core | dac | met |
+| energy_cascode_loop | min 45 deg | 73.12 | 71.32 (ss_cold) | extracted core | cascode | met |
+| vint_conductance | max 50 nS | | | | vint | no value at every corner |
+| input_headroom | min 0 mV | 282 | 20.01 (ss_hot) | extracted core | zin | met |
 
-Each row that is missed, and each part that is not built (layout,
-behavioural model, datasheet, two of the three planted faults), stands in
-`signoff/pending` with its reason, so run R1 ends in SIGNOFF OPEN. At ss_cold
-the operating points of the jitter, zin and power-up benches converge only
-through ngspice's transient fallback, which signoff notes; see the design
-notes, section 1.7.
+The drawn blocks are signed off alone in `signoff/core.toml`, where run R2
+found no DRC error (KLayout's deck and Magic), an LVS match for both cells,
+the rows below and the planted layout fault caught. It ended SIGNOFF PASS.
+
+| Row | Limit | tt | Worst (where) | View | Bench | Status |
+|---|---|---|---|---|---|---|
+| disc_offset_3sigma | max 6 mV |  | 5.207 (tt, 3sigma of 30 samples) | extracted | trip | met |
+| disc_hysteresis | min 2 max 5 mV | 2.87 | 2.437 (ss_cold) | extracted | trip | met |
+| input_stage_zin_10meg | max 50 ohm | 33.33 | 44.25 (ff_hot) | extracted | input | met |
+
+Each row that is missed, and each part that is not built (the behavioural
+model, the datasheet and the planted fault that moves a model figure), stands
+in `signoff/pending` with its reason, so run R2 ends in SIGNOFF OPEN for
+`signoff/meltot.toml`. The pending list also holds three cases found at
+crossed corners outside the sign-off corners (design notes, section 6). No
+bench falls back to a transient operating point at the sign-off corners.
 
 ## 3 Use
 
@@ -132,7 +147,8 @@ make check      # unit tests, the layout, then signoff run on every configuratio
 ```
 
 `.ci/run` installs what the project uses and runs `make check`, then prints
-`signoff/pending`. RUN_TIME_SENTENCE
+`signoff/pending`. Run R2 took 15 minutes 27 seconds on 8 cores, within the 30 minutes
+planned for CI.
 
 ## 4 Files
 
