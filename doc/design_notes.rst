@@ -3,10 +3,13 @@ meltot design notes
 ==================================
 
 Each note records a design failure met while building the channel, with its
-cause and its fix. Every figure is from the schematic, simulated with ngspice
-on the sky130A models: block decks run while designing (at tt, 1.8 V and
-27 C, unless the note names a corner), or the project's benches run by
-``signoff sim`` or ``signoff run`` where the note names a bench.
+cause and its fix. Every figure is simulated with ngspice on the sky130A
+models, on the design as it stood when the note was written: block decks run
+while designing (at tt, 1.8 V and 27 C, unless the note names a corner), or
+the project's benches run by ``signoff sim`` or ``signoff run`` where the note
+names a bench. Figures are from the schematic, except where a note says that
+they come from the extracted layout (sections 4.7, 5 and 6, and run R2 of the
+README).
 
 1 Input stage
 =============
