@@ -12,7 +12,13 @@ xmpwd    pw     pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=20     l=1  
 xmpcn    pc     nb     vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=2           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ 0.5 uA
 xmpcd    pc     pc     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=2      l=2           ad=0.58   as=0.58   pd=4.58    ps=4.58    $ cascode gate, 0.15 V across the main devices
 xmp2n    pc2    nb     vss    vss  sky130_fd_pr__nfet_01v8        w=0.8    l=2           ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 1 uA
-xmp2d    pc2    pc2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1      l=4           ad=0.29   as=0.29   pd=2.58    ps=2.58    $ cascode gate for the nulling source and clamp amplifier
+xmp2d    pc2    pc2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1      l=4           ad=0.29   as=0.29   pd=2.58    ps=2.58    $ cascode gate for the clamp amplifier
+* The nulling cascode has its own gate line. On pc2 the clamp amplifier's
+* cascodes moved it by 3 mV as vint neared the baseline, which stepped the
+* nulling current by some 100 nA.
+xmpnn    pcn    nb     vss    vss  sky130_fd_pr__nfet_01v8        w=0.8    l=2           ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 1 uA
+xmpnd    pcn    pcn    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=4           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ nulling cascode gate, about 0.55 V across xmnm
+xcpn     pcn    vdd                sky130_fd_pr__cap_mim_m3_1     w=10     l=10                                                    $ 0.2 pF
 xmkbp    vkb    pb     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=2      l=4           ad=0.58   as=0.58   pd=4.58    ps=4.58    $ 1.25 uA
 xmkbn    vkb    vkb    vss    vss  sky130_fd_pr__nfet_01v8        w=0.5    l=12          ad=0.145  as=0.145  pd=1.58    ps=1.58    $ copy drains near 0.48 V
 
@@ -49,7 +55,7 @@ xmvi     nmd    hold   vsrc   vss  sky130_fd_pr__nfet_01v8_lvt    w=4      l=1  
 xrd      vsrc   vss    vss         sky130_fd_pr__res_high_po_0p35 l=60                                                             $ 60 kOhm, sets about 125 uS for the loop
 xmnd     nmd    nmd    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=16     l=1           ad=4.64   as=4.64   pd=32.58   ps=32.58   $ mirror diode
 xmnm     nns    nmd    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=128    l=1     nf=8  ad=18.56  as=23.2   pd=130.32  ps=162.9   $ 1:8
-xmnc     nsum   pc2    nns    vdd  sky130_fd_pr__pfet_01v8_lvt    w=40     l=0.5   nf=4  ad=5.8    as=8.7    pd=41.16   ps=61.74   $ cascode, keeps nsum impedance high
+xmnc     nsum   pcn    nns    vdd  sky130_fd_pr__pfet_01v8_lvt    w=40     l=0.5   nf=4  ad=5.8    as=8.7    pd=41.16   ps=61.74   $ cascode, keeps nsum impedance high
 
 * ------------------------------------------------------------------------------
 * Regulated cascode into vint
@@ -83,8 +89,8 @@ xmret5   rsrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4  
 xmret6   rsrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
 xmret7   rsrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
 xmretc   vint   pc     rsrc   vdd  sky130_fd_pr__pfet_01v8_lvt    w=12     l=1     nf=8  ad=1.74   as=2.175  pd=14.32   ps=17.9    $ cascode, same density as the units
-xmip     psrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=80     l=2     nf=8  ad=11.6   as=14.5   pd=82.32   ps=102.9   $ 1.2 uA through the cascode
-xmipc    vint   pc     psrc   vdd  sky130_fd_pr__pfet_01v8_lvt    w=160    l=4     nf=8  ad=23.2   as=29     pd=162.32  ps=202.9   $ L=4, under 15 nS at vint
+xmip     psrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=32     l=2     nf=4  ad=4.64   as=6.96   pd=34.32   ps=51.48   $ 0.5 uA through the cascode
+xmipc    vint   pc     psrc   vdd  sky130_fd_pr__pfet_01v8_lvt    w=64     l=4     nf=4  ad=9.28   as=13.92  pd=66.32   ps=99.48   $ L=4, same density as xmip; its conductance at the top of the swing scales with the current
 
 * ------------------------------------------------------------------------------
 * Integrator

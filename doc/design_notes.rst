@@ -457,15 +457,47 @@ back to 0.42 um, and all 10 samples decide, with the smallest one-pixel ToT at
 ---------------------------------------------
 
 The ``vint`` bench pulls ``vint`` from the baseline to 0.9 V below it and
-reads the current into it in 0.1 V steps with the clamp released. The sources
-give 1 to 6 nS over the middle of the swing at every corner, but within 0.3 V
-of the baseline the holder's reference resumes before the clamp holds and
-steps the current by some 100 nA, and at tt and ss_cold the bottom of the
-swing reaches ``nsum`` (about 0.6 V), where ``xmcas`` leaves saturation. The
-worst step reads up to 4984 nS, and at ss_hot ``vint`` cannot be taken the
-full 0.9 V down. The ToT INL stays under 0.7 % at every corner (tot bench),
-because the largest charge swings ``vint`` less than the bench does. The row
-stands in ``signoff/pending``.
+reads the current into it in 0.1 V steps with the clamp released. The first
+cut gave 1 to 6 nS over the middle of the swing at every corner, but within
+0.3 V of the baseline the current stepped by some 100 nA, and at tt and
+ss_cold the bottom of the swing reached ``nsum`` (about 0.6 V), where
+``xmcas`` leaves saturation. The worst step read up to 4984 nS, and at ss_hot
+``vint`` could not be taken the full 0.9 V down.
+
+Second attempt. The step near the baseline came from the nulling source, not
+from the holder. The clamp amplifier's cascodes and the nulling cascode
+``xmnc`` shared the gate line ``pc2``, which moved by 3 mV as the amplifier's
+pair switched over, and ``xmnm``, with only 0.22 V across it, passed this on
+to ``nsum``. ``xmnc`` now has its own gate line ``pcn`` (a 1 uA diode and
+0.2 pF to vdd), which leaves ``xmnm`` 0.55 V. The standing current through
+``xmcas`` is halved to 0.5 uA, because near the baseline its source, with
+some 0.15 V on each of its two devices at 85 C, gave most of what was left
+(53 nS at ff_hot). With both changes ``signoff sim`` of the vint bench
+(schematic energy path, extracted core) reads 12.6 nS at tt, 11.3 nS at
+ff_cold and 33.2 nS at ff_hot. At ss_cold the bottom of the swing, 0.42 V at
+1.62 V, lies under ``nsum`` (0.64 V) and reads 1747 nS, and at ss_hot
+``vint`` stops at 0.44 V. The cascode loop keeps 60 deg or more, the clamp
+step overshoot stays under 11 % and the idle residual under 2.5 nA at every
+corner, and the ToT INL at tt and ss_hot stays under 0.31 % (cascode, loops,
+baseline and tot benches).
+
+Third attempt. ``nsum`` was lowered with a wider ``xmra`` in weak inversion,
+first with the copy cascodes' gate line lowered so that the copy drains sat
+near 0.17 V, then with the copy cascodes removed and the range chosen at the
+copy gates. With ``nsum`` at 0.45 V ngspice found the operating point only by
+its transient fallback, and a power-up transient from 0 V showed the holder
+falling behind the copy as the copy settled, so that the clamp released and
+the watchdog took some 45 us to restore it. With ``xmra`` at W=4 the
+operating point converges, but ``nsum`` stays at 0.54 V at tt and 0.58 V at
+ss_cold, which leaves the bottom of the swing at the ss corners out of reach.
+This attempt was not kept. Reaching 0.42 V needs an amplifier that holds
+``nsum`` against a reference near 0.3 V rather than at its own Vgs, with the
+holder's start-up checked again around it.
+
+The 2 pC that the 16 pC full scale leaves on ``vint`` takes it to 0.63 V at
+the ss corners, where the vint bench's ramp reads 2.9 pF on the node, so the
+largest low-range charge reaches the same edge. The ToT INL at ss_hot reads
+0.31 % (tot bench). The row stands in ``signoff/pending``.
 
 4 Benches and measurement
 =========================
