@@ -89,8 +89,8 @@ xmret5   rsrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4  
 xmret6   rsrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
 xmret7   rsrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
 xmretc   vint   pc     rsrc   vdd  sky130_fd_pr__pfet_01v8_lvt    w=12     l=1     nf=8  ad=1.74   as=2.175  pd=14.32   ps=17.9    $ cascode, same density as the units
-xmip     psrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=32     l=2     nf=4  ad=4.64   as=6.96   pd=34.32   ps=51.48   $ 0.5 uA through the cascode
-xmipc    vint   pc     psrc   vdd  sky130_fd_pr__pfet_01v8_lvt    w=64     l=4     nf=4  ad=9.28   as=13.92  pd=66.32   ps=99.48   $ L=4, same density as xmip; its conductance at the top of the swing scales with the current
+xmip     psrc   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=80     l=2     nf=8  ad=11.6   as=14.5   pd=82.32   ps=102.9   $ 1.2 uA through the cascode
+xmipc    vint   pc     psrc   vdd  sky130_fd_pr__pfet_01v8_lvt    w=160    l=4     nf=8  ad=23.2   as=29     pd=162.32  ps=202.9   $ L=4, under 15 nS at vint
 
 * ------------------------------------------------------------------------------
 * Integrator

@@ -469,17 +469,16 @@ from the holder. The clamp amplifier's cascodes and the nulling cascode
 ``xmnc`` shared the gate line ``pc2``, which moved by 3 mV as the amplifier's
 pair switched over, and ``xmnm``, with only 0.22 V across it, passed this on
 to ``nsum``. ``xmnc`` now has its own gate line ``pcn`` (a 1 uA diode and
-0.2 pF to vdd), which leaves ``xmnm`` 0.55 V. The standing current through
-``xmcas`` is halved to 0.5 uA, because near the baseline its source, with
-some 0.15 V on each of its two devices at 85 C, gave most of what was left
-(53 nS at ff_hot). With both changes ``signoff sim`` of the vint bench
-(schematic energy path, extracted core) reads 12.6 nS at tt, 11.3 nS at
-ff_cold and 33.2 nS at ff_hot. At ss_cold the bottom of the swing, 0.42 V at
-1.62 V, lies under ``nsum`` (0.64 V) and reads 1747 nS, and at ss_hot
-``vint`` stops at 0.44 V. The cascode loop keeps 60 deg or more, the clamp
-step overshoot stays under 11 % and the idle residual under 2.5 nA at every
-corner, and the ToT INL at tt and ss_hot stays under 0.31 % (cascode, loops,
-baseline and tot benches).
+0.2 pF to vdd), which leaves ``xmnm`` 0.55 V. ``signoff sim`` of the vint
+bench (schematic energy path, extracted core) then reads 24.5 nS at tt and
+21.4 nS at ff_cold. At ff_hot the last 0.1 V under the baseline reads
+65.4 nS, most of it from the standing current source of ``xmcas``, whose two
+devices have some 0.15 V each there at 85 C. Halving that current to 0.5 uA
+gave 33.2 nS at ff_hot, but the zin bench's operating point at ff_cold and
+code 0 then needed ngspice's transient fallback, so the standing current
+stays at 1.2 uA. At ss_cold the bottom of the swing, 0.42 V at 1.62 V, lies
+under ``nsum`` (0.64 V) and reads 4156 nS, and at ss_hot ``vint`` stops at
+0.44 V.
 
 Third attempt. ``nsum`` was lowered with a wider ``xmra`` in weak inversion,
 first with the copy cascodes' gate line lowered so that the copy drains sat
