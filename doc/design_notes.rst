@@ -8,8 +8,8 @@ models, on the design as it stood when the note was written: block decks run
 while designing (at tt, 1.8 V and 27 C, unless the note names a corner), or
 the project's benches run by ``signoff sim`` or ``signoff run`` where the note
 names a bench. Figures are from the schematic, except where a note says that
-they come from the extracted layout (sections 4.7, 5 and 6, and run R2 of the
-README).
+they come from the extracted layout (sections 4.7, 5 and 6, and the README's
+results).
 
 1 Input stage
 =============

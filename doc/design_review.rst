@@ -156,7 +156,7 @@ it.
      - Noise breakdown by device at ss_hot and ff_hot (design notes 1.9).
        Common gate in moderate inversion, a two-stage booster three times
        stronger, a resistor-loaded output stage. The slope at the 80 fC
-       level doubled. Run R2 of the README gives 47 to 71 ps at the five
+       level doubled. Run R3 of the README gives 47 to 71 ps at the five
        corners on the extracted input stage and timing discriminator.
      - ``jitter`` at every corner, judged on the extracted input stage and
        timing discriminator
@@ -198,10 +198,13 @@ it.
      - medium
      - Rows ``energy_cascode_loop`` (Tian probe between the amplifier
        output and the cascode gate, both ranges) and ``vint_conductance``.
-       The loop has 71 to 75 degrees; the conductance row misses near the
-       baseline and at the bottom of the swing (design notes 3.20).
+       The loop has 71 to 75 degrees. The nulling cascode got its own gate
+       line, which removed a 100 nA step near the baseline. The conductance
+       row is met at tt and ff_cold and missed at ff_hot (65 nS) and at the
+       ss corners, where the bottom of the swing lies under ``nsum``, after
+       three recorded attempts (design notes 3.20).
      - ``cascode`` and ``vint`` at every corner; ``vint_conductance`` listed
-       in ``signoff/pending``
+       in ``signoff/pending`` with its records in ``doc/attempts``
    * - F6
      - The DAC span was 0.514 V in its worst mismatch sample at tt and
        0.487 V at ff_cold, where res_high_po is at its low corner.

@@ -91,7 +91,7 @@ def table(config, values):
         name, bench = row["name"], row["figure"].split(".")[0]
         found = measured.get(name, [])
         if not found:
-            status = "no value at every corner" if bench in known else "not built"
+            status = "not in the run's values (a run gave no value)" if bench in known else "not built"
             lines.append(f"| {name} | {limit(row)} | | | | {bench} | {status} |")
             continue
 

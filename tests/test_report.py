@@ -33,7 +33,7 @@ def test_row_without_values_is_not_built(tmp_path):
 
 def test_row_of_a_bench_that_broke_is_not_called_unbuilt(tmp_path):
     lines = write_case(tmp_path, [("gain", "tt", 45)])
-    assert "| noise | max 5 | | | | ac | no value at every corner |" in lines
+    assert "| noise | max 5 | | | | ac | not in the run's values (a run gave no value) |" in lines
 
 
 def write_drawn_case(folder, deck_lines):
