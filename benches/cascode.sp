@@ -28,25 +28,9 @@ set wr_singlescale
 set wr_vecnames
 foreach selected 0 1
   alterparam range_level = $selected
-  alterparam probe_v = 1
-  alterparam probe_i = 0
-  reset
-  ac dec 20 1k 10G
-  let v_re = real(v(ncg))
-  let v_im = imag(v(ncg))
-  let i_re = real(i(vprobe))
-  let i_im = imag(i(vprobe))
-  wrdata cascode_{$selected}_voltage.txt v_re v_im i_re i_im
-
-  alterparam probe_v = 0
-  alterparam probe_i = 1
-  reset
-  ac dec 20 1k 10G
-  let v_re = real(v(ncg))
-  let v_im = imag(v(ncg))
-  let i_re = real(i(vprobe))
-  let i_im = imag(i(vprobe))
-  wrdata cascode_{$selected}_current.txt v_re v_im i_re i_im
+  set probed = ncg
+  set result = cascode_{$selected}
+  .include tian_probe.spice
 end
 .endc
 .end

@@ -12,13 +12,8 @@
 * ------------------------------------------------------------------------------
 * Input stage with its bias, its DAC and the SiPM
 * ------------------------------------------------------------------------------
-xbias   vdd 0 ibias nb pb                                   meltot_bias
-xinbias vdd 0 nb pb nbf pbf pbs vt                              meltot_input_bias
-xinput  vdd 0 in vreg boost boost mg vt nbf pbf pbs pb          meltot_input_stage
-xdac    vdd 0 dac0 dac1 dac2 dac3 dac4 dac5 vreg nb pb      meltot_dac
-xsipm   anode cathode fired meltot_sipm nfired=1
-vcath   cathode  0        31.81
-vinput  anode    in       0
+.include front_end.spice
+vloop   boost cg 0
 
 * The energy path loads mg only through the gates of its two copies.
 xcopyl  copy mg 0 0   sky130_fd_pr__nfet_01v8_lvt w=30   l=0.5 nf=8 ad=4.35  as=5.44  pd=32.3 ps=40.4

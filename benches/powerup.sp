@@ -6,7 +6,7 @@
 .include harness.spice
 
 .param vdd=1.8 code=32 range_level=1 threshold=0 settled=1
-.param level_run=1 probe_run=0 probe_at=20u
+.param level_run=1 probe_run=0 probe_at=100u
 
 * ------------------------------------------------------------------------------
 * Charges
@@ -16,6 +16,24 @@
 xlevel  cathode fired meltot_fire_once n={0.5*level_run}  t0=2u
 xprobe  cathode fired meltot_fire_lyso n={80*probe_run}   t0={probe_at}
 xlater  cathode fired meltot_fire_lyso n={80*probe_run}   t0={probe_at+50u}
+
+* Breakpoints every 1 ns over the arrival of each probe's charge and over the
+* fall of its ToT. Without them ngspice took e_out's edges in one 10 ns step
+* and the ToT of the same charge moved by up to 1 % with the step pattern,
+* the whole of the row's tolerance; with them it moves by under 0.05 %. The
+* first trial, at the latest time, takes the fall window from 0.5 to 1.7 us;
+* the later trials centre a window of 16 % on the ToT that its later probe
+* gave, so a ToT outside the window is more than 1 % off even when its edge
+* is read in a coarse step.
+.param edge_from=0.5u edge_span=1.2u
+vtick   tick   0 pulse(0 1 {probe_at-20n}                1n 1n 1n 4n 80)
+vfall   fall   0 pulse(0 1 {probe_at+edge_from}          1n 1n 1n 4n {edge_span/4n})
+vtock   tock   0 pulse(0 1 {probe_at+50u-20n}            1n 1n 1n 4n 80)
+vlfall  lfall  0 pulse(0 1 {probe_at+50u+edge_from}      1n 1n 1n 4n {edge_span/4n})
+rtick   tick   0 1meg
+rfall   fall   0 1meg
+rtock   tock   0 1meg
+rlfall  lfall  0 1meg
 
 .control
 set wr_singlescale
@@ -40,8 +58,9 @@ set half = "$&half_v"
 * ------------------------------------------------------------------------------
 * The earliest probe time whose ToT lies within 1 % of the later one is found
 * by bisection between 2 and 24 us to 0.5 us, so the time found is at most
-* 0.5 us late; 24 us is tried first and 2 us next. Every ToT is written out
-* and the post-processing judges the 1 % again from the file.
+* 0.5 us late; 24 us is tried first, and its later ToT places the fall
+* windows of the trials after it. Every ToT is written out and the
+* post-processing judges the 1 % again from the file.
 setplot new
 set store = $curplot
 let probe_index = 0*vector(8)
@@ -57,11 +76,7 @@ while finished eq 0
   if tries eq 0
     let at = high
   else
-    if tries eq 1
-      let at = low
-    else
-      let at = (low + high)/2
-    end
+    let at = (low + high)/2
   end
   let stop = at + 53e-6
   let later_at = at + 49e-6
@@ -70,7 +85,7 @@ while finished eq 0
   set later_text = "$&later_at"
   alterparam probe_at = $at_text
   reset
-  tran 1n $stop_text 0 10n
+  tran 1n $stop_text 0 20n
 
   * A meas that finds no edge leaves its vector as set here.
   let first_up = -1
@@ -92,6 +107,10 @@ while finished eq 0
   set first_text = "$&first_us"
   set later_tot_text = "$&later_tot_us"
   set within_text = "$&within"
+  let edge_from_v = 0.92*later
+  let edge_span_v = 0.16*later
+  set edge_from_text = "$&edge_from_v"
+  set edge_span_text = "$&edge_span_v"
 
   setplot $store
   let probe_index[tries] = tries + 1
@@ -102,21 +121,18 @@ while finished eq 0
   if tries eq 0
     if within eq 0
       let finished = 1
+    else
+      alterparam edge_from = $edge_from_text
+      alterparam edge_span = $edge_span_text
     end
   else
-    if tries eq 1
-      if within eq 1
-        let finished = 1
-      end
+    if within eq 1
+      let high = at
     else
-      if within eq 1
-        let high = at
-      else
-        let low = at
-      end
-      if high - low le 0.5e-6
-        let finished = 1
-      end
+      let low = at
+    end
+    if high - low le 0.5e-6
+      let finished = 1
     end
   end
   let tries = tries + 1

@@ -28,25 +28,9 @@ set wr_singlescale
 set wr_vecnames
 foreach level 0 32 63
   alterparam code = $level
-  alterparam probe_v = 1
-  alterparam probe_i = 0
-  reset
-  ac dec 20 1k 10G
-  let v_re = real(v(boost))
-  let v_im = imag(v(boost))
-  let i_re = real(i(vprobe))
-  let i_im = imag(i(vprobe))
-  wrdata stability_{$level}_voltage.txt v_re v_im i_re i_im
-
-  alterparam probe_v = 0
-  alterparam probe_i = 1
-  reset
-  ac dec 20 1k 10G
-  let v_re = real(v(boost))
-  let v_im = imag(v(boost))
-  let i_re = real(i(vprobe))
-  let i_im = imag(i(vprobe))
-  wrdata stability_{$level}_current.txt v_re v_im i_re i_im
+  set probed = boost
+  set result = stability_{$level}
+  .include tian_probe.spice
 end
 .endc
 .end

@@ -207,4 +207,102 @@ xmwh     wuc    wdb    wus    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.1
 xmwk     vss    wd     wus    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmwhc    hold   pc     wuc    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
 
+* ------------------------------------------------------------------------------
+* Power-up gear
+* ------------------------------------------------------------------------------
+* For the first 30 to 60 us after power-up the gear raises the holder's sense
+* and its reference eightfold, so the last per cent of the approach, and the
+* tracking of the copy current while the input stage settles, run about eight
+* times faster. The clamp current at equilibrium stays I. The gear's sense and
+* reference meet at gsum and reach hold through xmssc alone, so a pulse cuts
+* them at the same instant as the main sense, and a pulse in the gear gives the
+* ToT of the settled channel. The timer runs only after power-up. At DC it has
+* expired, the gear's sense units are off and its reference units flow into
+* the diode xmge, so the holder is as without the gear.
+
+* timer
+xmgt     timer  pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit
+xcgt     timer  vss                sky130_fd_pr__cap_mim_m3_1     w=26     l=26                                                    $ 1.35 pF
+xmgtn    tinv   timer  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=4           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ threshold near vdd/2, so the timer runs longest at 1.98 V, where the unit is strongest
+xmgtp    tinv   timer  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=4           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ L=4, little current while the timer crosses
+xmgbp    gearb  tinv   vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum inverters sharpen the edge
+xmgbn    gearb  tinv   vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgap    gear   gearb  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgan    gear   gearb  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+
+* gates of the gear units
+* The gates leave csns when the gear ends, so the clamp sees csns as without
+* the gear. gearo rises through one return unit, some 100 ns after gear falls,
+* because a pull-down that overlapped the switch shorted csns and released the
+* clamp.
+xmgos    gos    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, slow rise
+xmgop    gearo  gear   gos    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgon    gearo  gear   vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgga    ggate  gear   csns   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmggb    ggate  gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+
+* release detector
+* The gear reference has a detector of its own, because a second load on rsn
+* and rsp slowed the main steering and moved the settled ToT.
+xmgf     gfree  dsense gfs    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ high once dsense is under about 0.5 V
+xmgfe    gfs    gear   vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgfp    gfree  pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit as load
+xmgfg    gfree  gear   vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ gfree high at once when the gear ends, ahead of the resets on gearo
+xmghp    ghold  gfree  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmghn    ghold  gfree  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+
+* sense units
+xmgl0    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58    $ seven sense units
+xmgl1    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgl2    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgl3    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgl4    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgl5    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgl6    glin   ggate  gsrc   vss  sky130_fd_pr__nfet_01v8        w=1      l=2           ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgq     gsrc   ghold  vss    vss  sky130_fd_pr__nfet_01v8        w=2      l=0.15        ad=0.58   as=0.58   pd=4.58    ps=4.58    $ stops the units at their sources, so glin keeps its level through a pulse
+xmgk     gsum   glinen glin   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58    $ only while xmcas conducts
+xmgs     snsd   ghold  gsum   vss  sky130_fd_pr__nfet_01v8        w=0.84   l=0.15        ad=0.244  as=0.244  pd=2.26    ps=2.26    $ gsum floats through a pulse, so snsd recovers as without the gear
+xmgsd    snsd   gfree  snsd   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ half-size dummy on the opposite edge takes back the charge that xmgs leaves on snsd
+xmgz     gsum   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ gsum, gsrc and gslu held low once the gear has ended
+xmgzs    gsrc   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+
+* reference units
+xmgr0    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ seven return units
+xmgr1    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgr2    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgr3    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgr4    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgr5    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgr6    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgc0    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ cascodes like xmhrc, one per unit
+xmgc1    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgc2    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgc3    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgc4    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgc5    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgc6    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
+xmgh     gsum   gfree  grefc  vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=0.35        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ steered behind the cascodes, where grefc swings little
+xmgd     gdump  ghold  grefc  vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=0.35        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmge     gdump  gdump  vss    vss  sky130_fd_pr__nfet_01v8        w=7      l=2           ad=2.03   as=2.03   pd=14.58   ps=14.58   $ seven sense units' width, so gdump sits near gsum and grefc barely moves when the units are steered
+
+* slew aid
+* While xmcas is off the sense carries the excess, and eight times the excess
+* brought hold to its end point before the copy had settled, which released
+* the clamp. gslew is high while ncg is low, and the approach then gets a fixed
+* 1 uA beside the normal sense, which speeds the ss corners most. The sense
+* units wait for glinen, so ncg carries a single minimum gate of the gear.
+xmgwn    gslew  ncg    vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.5         ad=0.122  as=0.122  pd=1.42    ps=1.42    $ the one gear gate on ncg, low once ncg is above about 0.5 V
+xmgwo    gslew  gearb  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgwp    gws    vss    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=8           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ about 1 uA, valid as soon as vdd rises, so the units wait for ncg
+xmgwe    gslew  gearb  gws    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgip    glinen gslew  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgin    glinen gslew  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgu0    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58    $ unmatched, only the limit counts
+xmgu1    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgu2    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgu3    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmgm     glim   nb     vss    vss  sky130_fd_pr__nfet_01v8        w=0.8    l=2           ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 1 uA limit
+xmgx     gsum   gslew  gslu   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ into gsum, so xmssc and xmgs cut it too, and no gear device sinks hold directly
+xmgzu    gslu   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+
 .ends meltot_energy_path

@@ -498,6 +498,50 @@ the ss corners, where the vint bench's ramp reads 2.9 pF on the node, so the
 largest low-range charge reaches the same edge. The ToT INL at ss_hot reads
 0.31 % (tot bench). The row stands in ``signoff/pending``.
 
+3.21 Power-up gear for the baseline holder
+-----------------------------------------
+
+In the high range the holder brings ``hold`` about 1 V down from vdd after
+power-up, and its last per cent settled with a time constant of 2 to 3 us, so
+a 12.8 pC probe was still 31 % short at 24 us at ss_cold (note 4.8). A timer
+from power-up (one return unit into 1.35 pF, two inverters) now adds seven
+sense units and seven reference units to the holder for its first 29 to 45 us
+(29 us at ff_hot, 39 us at tt, 45 us at ss_hot), so the approach and its
+last per cent run eight times faster; the clamp current at equilibrium is
+still I. The gear's sense and reference meet at ``gsum`` and reach ``hold``
+through ``xmssc`` alone, so a pulse cuts them as it cuts the main sense, and a
+fixed 1 uA slew aid speeds the approach while ``ncg`` is low. At DC the timer
+has expired and the gear's sense units are off.
+
+Three slips of the first cuts are kept in the netlist's comments: steering
+the gear's reference with the main release detector loaded ``rsn`` and
+``rsp`` and moved the settled ToT, so the gear has a detector of its own; a
+pull-down of the units' gates that overlapped their switch shorted ``csns``
+and released the clamp, so ``gearo`` rises through a return unit some 100 ns
+after the gear ends; and eight times the excess of ``xmxs`` brought ``hold``
+to its end before the copy had settled, which also released the clamp, so
+the gear's sense waits for ``ncg``.
+
+The gear's end then kicked the baseline. A probe fired within 0.5 us of it
+gave a ToT 1.4 to 1.9 % long at tt (1 ns breakpoints, note 4.10): ``xmgs``
+left some 0.3 fC of channel charge on ``snsd`` as it opened, 18 uV on the
+16 pF of ``hold``, and the drains of the seven gear reference cascodes rose
+1.2 V to vdd when their current stopped, which lifted ``pc`` by 2.4 mV and the
+return and standing currents with it. A half-size dummy ``xmgsd`` on the
+opposite edge takes back the charge, and the gear's reference now flows into a
+diode of seven sense units' width once the gear ends, so ``grefc`` moves by
+50 mV instead of 1.2 V. Probes from 36 to 40 us at tt then read within
+0.28 % of the settled ToT, the worst at 39.0 us, as the gear ends. The
+diode carries the seven reference units, about 0.15 uA, for good.
+
+The gear moves the longest ToTs a little. The tot deck of one ``signoff sim``
+run at tt, run again with the energy path swapped, reads an INL of 0.35 %
+(low range) and 0.33 % (high range) without the gear, 0.39 % and 0.37 % with
+the first gear, and 0.46 % and 0.38 % with the wider ``xmgs`` and its dummy,
+against the row's 3 %. The full-scale high-range ToT grows by 0.2 %. The
+devices on ``snsd`` are the likely path, through ``xmssc`` while the clamp
+is released; this was not traced further.
+
 4 Benches and measurement
 =========================
 
@@ -582,7 +626,14 @@ Two attempts at a faster holder did not hold the other rows. A 20 kOhm
 degeneration with a wider ``xmxs`` gave 19.2 us at ss_cold but 20.6 us at
 ss_hot, and pushed the clamp step overshoot to 22 % at ff_hot and the holder
 step overshoot to 38 % at ss_hot. The holder flipped to start from 0 V (note
-3.18) latched for some 30 us. The row stands in ``signoff/pending``.
+3.18) latched for some 30 us.
+
+The third attempt is the power-up gear of note 3.21, which leaves the holder
+as it was once the gear has ended. With it ``signoff sim`` of the powerup
+bench (schematic energy path, extracted core, the bench of note 4.10) reads
+16.1 us at tt, 17.5 us at ss_cold, 18.8 us at ss_hot, 14.0 us at ff_cold and
+14.7 us at ff_hot, under the row's 20 us. The README's table gives the
+figures of the last full run.
 
 4.9 Work-rounds of the latched state dropped
 --------------------------------------------
@@ -596,6 +647,23 @@ five sign-off corners: each run's log was read for the fallback note in
 channel, jitter, discrimination, zin, tot, energy, baseline, loops, cascode,
 vint and threshold at all five corners, and in stability and power at tt and
 ss_cold.
+
+4.10 ToT of the power-up probe read in 10 ns steps
+--------------------------------------------------
+
+The power-up bench's trials ran with a 10 ns largest step, and ngspice took
+``e_out``'s edges in a single step. One trial at 18 us at ss_cold, run again
+with other step patterns, gave a probe error of -1.2 % with no forced steps,
++0.45 % and +0.99 % with breakpoints in parts of the pulse, and +0.70 % with
+breakpoints every 1 ns over the first 1.7 us of each probe; a 2 ns largest
+step gave +0.72 % and ``reltol`` 1e-4 +0.69 %, so the last three agree within
+0.03 % and the first ones do not, against a tolerance of 1 %. The bench now
+plants breakpoints every 1 ns over the first 320 ns of each probe, where its
+charge arrives, and over the fall of its ToT: from 0.5 to 1.7 us in the first
+trial, at 24 us, and over 16 % around the ToT that this trial's later probe
+gave in the trials after it (0.02 % from the full windows in the same
+trial). The trial at 2 us, which never settled, is no longer run, and the
+largest step is 20 ns; a trial at ss_cold takes about two minutes.
 
 5 Layout
 ========

@@ -179,9 +179,11 @@ it.
      - medium
      - The power-up bench fires a 12.8 pC high-range probe at the settling
        time and again 50 us later, and settled also means their ToTs agree
-       within 1 %. The row now misses at tt, ss_cold and ss_hot; two
-       faster holders broke the loop step rows (design notes 4.8).
-     - ``powerup`` at every corner; listed in ``signoff/pending``
+       within 1 %, read with breakpoints every 1 ns over each probe's
+       edges (design notes 4.10). Two faster holders broke the loop step
+       rows; a power-up gear that makes the holder eight times faster for
+       its first 29 to 45 us holds the row (design notes 3.21 and 4.8).
+     - ``powerup`` at every corner
    * - F4
      - The holder's state with ``e_out`` high was a DC solution, so at
        ss_cold the operating point of three benches converged only through
