@@ -26,9 +26,9 @@ xlater  cathode fired meltot_fire_lyso n={80*probe_run}   t0={probe_at+50u}
 * gave, so a ToT outside the window is more than 1 % off even when its edge
 * is read in a coarse step.
 .param edge_from=0.5u edge_span=1.2u
-vtick   tick   0 pulse(0 1 {probe_at-20n}                1n 1n 1n 4n 80)
+vtick   tick   0 pulse(0 1 {probe_at-20n}                1n 1n 1n 4n 50)
 vfall   fall   0 pulse(0 1 {probe_at+edge_from}          1n 1n 1n 4n {edge_span/4n})
-vtock   tock   0 pulse(0 1 {probe_at+50u-20n}            1n 1n 1n 4n 80)
+vtock   tock   0 pulse(0 1 {probe_at+50u-20n}            1n 1n 1n 4n 50)
 vlfall  lfall  0 pulse(0 1 {probe_at+50u+edge_from}      1n 1n 1n 4n {edge_span/4n})
 rtick   tick   0 1meg
 rfall   fall   0 1meg
@@ -48,7 +48,7 @@ alterparam level_run = 0
 * everything from 0 V, no charge
 alterparam settled = 0
 reset
-tran 1n 40u 0 5n
+tran 1n 40u 0 20n
 wrdata powerup.txt v(in) v(t_out) v(e_out) v(xchan.vint)
 let half_v = 0.5*v(vdd)[length(v(vdd))-1]
 set half = "$&half_v"
@@ -57,17 +57,18 @@ set half = "$&half_v"
 * Probe search
 * ------------------------------------------------------------------------------
 * The earliest probe time whose ToT lies within 1 % of the later one is found
-* by bisection between 2 and 24 us to 0.5 us, so the time found is at most
-* 0.5 us late; 24 us is tried first, and its later ToT places the fall
-* windows of the trials after it. Every ToT is written out and the
-* post-processing judges the 1 % again from the file.
+* by bisection between 8 and 24 us to 0.5 us, so the time found is at most
+* 0.5 us late and never earlier than 8.5 us, about where the idle levels
+* settle; 24 us is tried first, and its later ToT places the fall windows of
+* the trials after it. Every ToT is written out and the post-processing
+* judges the 1 % again from the file.
 setplot new
 set store = $curplot
 let probe_index = 0*vector(8)
 let probe_us = 0*vector(8)
 let tot_us = 0*vector(8)
 let later_us = 0*vector(8)
-let low = 2e-6
+let low = 8e-6
 let high = 24e-6
 let tries = 0
 let finished = 0
@@ -85,7 +86,7 @@ while finished eq 0
   set later_text = "$&later_at"
   alterparam probe_at = $at_text
   reset
-  tran 1n $stop_text 0 20n
+  tran 1n $stop_text 0 50n
 
   * A meas that finds no edge leaves its vector as set here.
   let first_up = -1

@@ -658,12 +658,14 @@ with other step patterns, gave a probe error of -1.2 % with no forced steps,
 breakpoints every 1 ns over the first 1.7 us of each probe; a 2 ns largest
 step gave +0.72 % and ``reltol`` 1e-4 +0.69 %, so the last three agree within
 0.03 % and the first ones do not, against a tolerance of 1 %. The bench now
-plants breakpoints every 1 ns over the first 320 ns of each probe, where its
+plants breakpoints every 1 ns over the first 200 ns of each probe, where its
 charge arrives, and over the fall of its ToT: from 0.5 to 1.7 us in the first
 trial, at 24 us, and over 16 % around the ToT that this trial's later probe
-gave in the trials after it (0.02 % from the full windows in the same
-trial). The trial at 2 us, which never settled, is no longer run, and the
-largest step is 20 ns; a trial at ss_cold takes about two minutes.
+gave in the trials after it. With a 50 ns largest step between them the same
+trial reads +0.68 %, and a trial at ss_cold takes about 1.5 minutes alone on
+the machine. The search now starts at 8 us, about where the idle levels
+settle (7.4 to 13.1 us), not at 2 us, where the probe never settled, which
+saves two trials a corner.
 
 5 Layout
 ========
