@@ -629,11 +629,10 @@ step overshoot to 38 % at ss_hot. The holder flipped to start from 0 V (note
 3.18) latched for some 30 us.
 
 The third attempt is the power-up gear of note 3.21, which leaves the holder
-as it was once the gear has ended. With it ``signoff sim`` of the powerup
-bench (schematic energy path, extracted core, the bench of note 4.10) reads
-16.1 us at tt, 17.5 us at ss_cold, 18.8 us at ss_hot, 14.0 us at ff_cold and
-14.7 us at ff_hot, under the row's 20 us. The README's table gives the
-figures of the last full run.
+as it was once the gear has ended. With it the powerup bench of note 4.10
+(schematic energy path, extracted core) reads 16.25 us at tt, 17.5 us at
+ss_cold, 18.5 us at ss_hot, 14.0 us at ff_cold and 14.5 us at ff_hot in run
+R5 of the README, under the row's 20 us.
 
 4.9 Work-rounds of the latched state dropped
 --------------------------------------------
@@ -814,3 +813,12 @@ Three cases fail, and each stands in ``signoff/pending``:
 The planned fix for the first two is a unit current that tracks the
 resistor, from a flat-in-temperature voltage over a res_high_po, which leaves
 the window room for a larger code-0 margin.
+
+After the nulling cascode got its own gate line (note 3.20) and the holder
+its power-up gear (note 3.21), the baseline bench was run again at ff, 85 C,
+1.62 V and still reads 219 nA. The vint bench, which has no value at ss_hot
+among the sign-off corners, was run at two of the crossed corners after the
+nulling cascode change and before the gear: it reads 7292 nS with ff devices
+at 85 C and 1.62 V and 4357 nS with ss devices and low resistors at 85 C, at
+the worst step of the low range. Both fall under the vint row that stands in
+``signoff/pending``; the cause at the ff corner was not traced.

@@ -156,7 +156,7 @@ it.
      - Noise breakdown by device at ss_hot and ff_hot (design notes 1.9).
        Common gate in moderate inversion, a two-stage booster three times
        stronger, a resistor-loaded output stage. The slope at the 80 fC
-       level doubled. Run R3 of the README gives 47 to 71 ps at the five
+       level doubled. Run R5 of the README gives 47 to 71 ps at the five
        corners on the extracted input stage and timing discriminator.
      - ``jitter`` at every corner, judged on the extracted input stage and
        timing discriminator

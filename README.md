@@ -68,11 +68,10 @@ The pins are listed in the table below, in the order of the top cell
 
 The first table gives each row of the specification's limits and then the
 project's own rows, with the figure at tt and the worst figure over the five
-corners (or the mismatch samples). Every figure comes from run R3, the
-`.ci/run` of commit 081b0ea on a clean clone with an empty HOME, simulated
-with ngspice on the sky130A models. It took 41 minutes on 8 cores while
-other simulations shared the machine; run R2 (commit 5c8582a, alone on the
-machine) took 15 minutes. In the view column, "extracted core" means that
+corners (or the mismatch samples). Every figure comes from run R5, the
+`.ci/run` of commit 80915c2 on a clean clone with an empty HOME, simulated
+with ngspice on the sky130A models. It took 34 minutes 7 seconds on 8 cores
+alone on the machine. In the view column, "extracted core" means that
 the bench ran the input stage and the timing discriminator from their
 extracted layout (capacitance only) and the other blocks from their
 schematic, with the channel's estimated wire loads between them. The jitter
@@ -89,37 +88,37 @@ level. The tables are generated from the run's
 | fires_160fc | min 1 max 1 | 1 | 1 (tt) | extracted core | discrimination | met |
 | silent_40fc | max 0 | 0 | 0 (tt) | extracted core | discrimination | met |
 | discrimination_mismatch | min 1 |  | 1 (tt sample 1) | extracted core | discrimination | met |
-| zin_10meg | max 50 ohm | 35.03 | 46.77 (ss_hot) | extracted core | zin | met |
+| zin_10meg | max 50 ohm | 35.02 | 46.76 (ss_hot) | extracted core | zin | met |
 | rgc_phase_margin | min 45 deg | 84.94 | 81.93 (ff_hot) | extracted core | stability | met |
-| powerup | max 20 us | 40 | 40 (tt) | extracted core | powerup | missed |
-| tot_inl_low | max 3 % | 0.3527 | 0.5901 (ff_hot) | extracted core | tot | met |
-| tot_inl_high | max 3 % | 0.328 | 0.5425 (ff_hot) | extracted core | tot | met |
-| range_ratio | min 7.4 max 8.6 | 7.688 | 7.486 (ff_hot) | extracted core | tot | met |
+| powerup | max 20 us | 16.25 | 18.5 (ss_hot) | extracted core | powerup | met |
+| tot_inl_low | max 3 % | 0.4622 | 0.6802 (ff_hot) | extracted core | tot | met |
+| tot_inl_high | max 3 % | 0.3828 | 0.5516 (ff_hot) | extracted core | tot | met |
+| range_ratio | min 7.4 max 8.6 | 7.676 | 7.485 (ff_hot) | extracted core | tot | met |
 | dac_monotonic | min 1 |  | 1 (tt sample 1) | extracted core | dac | met |
 | dac_dnl | min -0.9 LSB |  | -0.1348 (tt sample 5) | extracted core | dac | met |
 | dac_span | min 0.5 V |  | 0.5536 (tt sample 11) | extracted core | dac | met |
-| power | max 6 mW | 4.091 | 4.091 (tt) | extracted core | power | met |
+| power | max 6 mW | 4.092 | 4.092 (tt) | extracted core | power | met |
 | model_tot_8pc_low | max 3 % | | | | model | not built |
 | model_tot_8pc_high | max 3 % | | | | model | not built |
-| holder_residual | max 7 nA | 1.645 | 2.789 (ff_hot) | extracted core | baseline | met |
+| holder_residual | max 7 nA | 1.634 | 2.725 (ff_hot) | extracted core | baseline | met |
 | energy_decision_mismatch | min 1 |  | 1 (tt sample 1) | extracted core | energy | met |
 | energy_decision | min 1 | 1 | 1 (tt) | extracted core | energy | met |
-| clamp_step_overshoot | max 20 % | 8.669 | 10.58 (ff_hot) | extracted core | loops | met |
-| holder_step_overshoot | max 20 % | 0 | 0.326 (ff_cold) | extracted core | loops | met |
+| clamp_step_overshoot | max 20 % | 8.604 | 10.48 (ff_hot) | extracted core | loops | met |
+| holder_step_overshoot | max 20 % | 0 | 0.1512 (ff_cold) | extracted core | loops | met |
 | timing_holder_step_overshoot | max 20 % | 0 | 0 (tt) | extracted core | loops | met |
 | timing_idle_drift | max 12 mV | 7.332 | 7.332 (tt) | extracted core | threshold | met |
 | input_headroom_mismatch | min 0 mV |  | 241.6 (tt sample 5) | extracted core | zin | met |
 | dac_span_corners | min 0.5 V | 0.5932 | 0.5155 (ff_cold) | extracted core | dac | met |
-| energy_cascode_loop | min 45 deg | 72.61 | 71.37 (ss_cold) | extracted core | cascode | met |
+| energy_cascode_loop | min 45 deg | 72.7 | 71.48 (ss_cold) | extracted core | cascode | met |
 | vint_conductance | max 50 nS | | | | vint | not in the run's values (a run gave no value) |
 | input_headroom | min 0 mV | 282 | 20.01 (ss_hot) | extracted core | zin | met |
 
 The sign-off command leaves a row out of its values when one of its runs
-gives no value. In run R3 the vint bench read 24.5 nS at tt, 21.4 nS at
-ff_cold, 65.4 nS at ff_hot and 4156 nS at ss_cold, and gave no value at
+gives no value. In run R5 the vint bench read 24.5 nS at tt, 21.4 nS at
+ff_cold, 65.6 nS at ff_hot and 4151 nS at ss_cold, and gave no value at
 ss_hot (its logs under `build/signoff/meltot/spec/vint/`).
 
-The drawn blocks are signed off alone in `signoff/core.toml`, where run R3
+The drawn blocks are signed off alone in `signoff/core.toml`, where run R5
 found no DRC error (KLayout's deck and Magic), an LVS match for both cells,
 the rows below and the planted layout fault caught. It ended SIGNOFF PASS.
 
@@ -131,7 +130,7 @@ the rows below and the planted layout fault caught. It ended SIGNOFF PASS.
 
 Each row that is missed, and each part that is not built (the behavioural
 model, the datasheet and the planted fault that moves a model figure), stands
-in `signoff/pending` with its reason, so run R3 ends in SIGNOFF OPEN for
+in `signoff/pending` with its reason, so run R5 ends in SIGNOFF OPEN for
 `signoff/meltot.toml`. The pending list also holds three cases found at
 crossed corners outside the sign-off corners (design notes, section 6). No
 bench falls back to a transient operating point at the sign-off corners.
@@ -154,8 +153,9 @@ make check      # unit tests, the layout, then signoff run on every configuratio
 ```
 
 `.ci/run` installs what the project uses and runs `make check`, then prints
-`signoff/pending`. Run R2 took 15 minutes 27 seconds on 8 cores alone on the
-machine, within the 30 minutes planned for CI.
+`signoff/pending`. Run R5 took 34 minutes 7 seconds on 8 cores alone on the
+machine, 4 minutes over the 30 minutes planned for CI; the power-up bench's
+probe search (38 core-minutes) and the ToT bench (36) are its largest parts.
 
 ## 4 Files
 
