@@ -7,6 +7,7 @@
 
 .param vdd=1.8 code=32 range_level=1 threshold=0 settled=1
 .param level_run=1 probe_run=0 probe_at=100u
+* probe_at starts past the 40 us idle run, so its breakpoints cost that run nothing
 
 * ------------------------------------------------------------------------------
 * Charges

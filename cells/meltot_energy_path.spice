@@ -238,14 +238,14 @@ xmgan    gear   gearb  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.1
 xmgos    gos    pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, slow rise
 xmgop    gearo  gear   gos    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmgon    gearo  gear   vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
-xmgga    ggate  gear   csns   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
-xmggb    ggate  gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgga    ggate  gear   csns   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum switch, ties the units' gates to csns while the gear runs
+xmggb    ggate  gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ pulls the units' gates low once gearo is up
 
 * release detector
 * The gear reference has a detector of its own, because a second load on rsn
 * and rsp slowed the main steering and moved the settled ToT.
 xmgf     gfree  dsense gfs    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ high once dsense is under about 0.5 V
-xmgfe    gfs    gear   vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgfe    gfs    gear   vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ detector live only while the gear runs
 xmgfp    gfree  pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit as load
 xmgfg    gfree  gear   vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ gfree high at once when the gear ends, ahead of the resets on gearo
 xmghp    ghold  gfree  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
@@ -264,7 +264,7 @@ xmgk     gsum   glinen glin   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.1
 xmgs     snsd   ghold  gsum   vss  sky130_fd_pr__nfet_01v8        w=0.84   l=0.15        ad=0.244  as=0.244  pd=2.26    ps=2.26    $ gsum floats through a pulse, so snsd recovers as without the gear
 xmgsd    snsd   gfree  snsd   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ half-size dummy on the opposite edge takes back the charge that xmgs leaves on snsd
 xmgz     gsum   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ gsum, gsrc and gslu held low once the gear has ended
-xmgzs    gsrc   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgzs    gsrc   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum pull-down
 
 * reference units
 xmgr0    gref   pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ seven return units
@@ -282,7 +282,7 @@ xmgc4    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1  
 xmgc5    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
 xmgc6    grefc  pc     gref   vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=1           ad=0.435  as=0.435  pd=3.58    ps=3.58
 xmgh     gsum   gfree  grefc  vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=0.35        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ steered behind the cascodes, where grefc swings little
-xmgd     gdump  ghold  grefc  vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=0.35        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgd     gdump  ghold  grefc  vdd  sky130_fd_pr__pfet_01v8_lvt    w=0.42   l=0.35        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ same as xmgh, takes the reference while the clamp is released and after the gear
 xmge     gdump  gdump  vss    vss  sky130_fd_pr__nfet_01v8        w=7      l=2           ad=2.03   as=2.03   pd=14.58   ps=14.58   $ seven sense units' width, so gdump sits near gsum and grefc barely moves when the units are steered
 
 * slew aid
@@ -292,9 +292,9 @@ xmge     gdump  gdump  vss    vss  sky130_fd_pr__nfet_01v8        w=7      l=2  
 * 1 uA beside the normal sense, which speeds the ss corners most. The sense
 * units wait for glinen, so ncg carries a single minimum gate of the gear.
 xmgwn    gslew  ncg    vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.5         ad=0.122  as=0.122  pd=1.42    ps=1.42    $ the one gear gate on ncg, low once ncg is above about 0.5 V
-xmgwo    gslew  gearb  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgwo    gslew  gearb  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ gslew low once the gear has ended
 xmgwp    gws    vss    vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=8           ad=0.122  as=0.122  pd=1.42    ps=1.42    $ about 1 uA, valid as soon as vdd rises, so the units wait for ncg
-xmgwe    gslew  gearb  gws    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgwe    gslew  gearb  gws    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum switch, aid off once the gear has ended
 xmgip    glinen gslew  vdd    vdd  sky130_fd_pr__pfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmgin    glinen gslew  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
 xmgu0    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58    $ unmatched, only the limit counts
@@ -303,6 +303,6 @@ xmgu2    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5
 xmgu3    gslu   ggate  glim   vss  sky130_fd_pr__nfet_01v8        w=1      l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 xmgm     glim   nb     vss    vss  sky130_fd_pr__nfet_01v8        w=0.8    l=2           ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 1 uA limit
 xmgx     gsum   gslew  gslu   vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ into gsum, so xmssc and xmgs cut it too, and no gear device sinks hold directly
-xmgzu    gslu   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42
+xmgzu    gslu   gearo  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ minimum pull-down
 
 .ends meltot_energy_path

@@ -523,7 +523,9 @@ to its end before the copy had settled, which also released the clamp, so
 the gear's sense waits for ``ncg``.
 
 The gear's end then kicked the baseline. A probe fired within 0.5 us of it
-gave a ToT 1.4 to 1.9 % long at tt (1 ns breakpoints, note 4.10): ``xmgs``
+gave a ToT 1.4 to 1.9 % long at tt (copies of the powerup deck of a
+``signoff sim`` run, schematic energy path and extracted core, with the
+1 ns breakpoints of note 4.10): ``xmgs``
 left some 0.3 fC of channel charge on ``snsd`` as it opened, 18 uV on the
 16 pF of ``hold``, and the drains of the seven gear reference cascodes rose
 1.2 V to vdd when their current stopped, which lifted ``pc`` by 2.4 mV and the
@@ -531,7 +533,7 @@ return and standing currents with it. A half-size dummy ``xmgsd`` on the
 opposite edge takes back the charge, and the gear's reference now flows into a
 diode of seven sense units' width once the gear ends, so ``grefc`` moves by
 50 mV instead of 1.2 V. Probes from 36 to 40 us at tt then read within
-0.28 % of the settled ToT, the worst at 39.0 us, as the gear ends. The
+0.28 % of the settled ToT in the same decks, the worst at 39.0 us, as the gear ends. The
 diode carries the seven reference units, about 0.15 uA, for good.
 
 The gear moves the longest ToTs a little. The tot deck of one ``signoff sim``
@@ -651,7 +653,8 @@ ss_cold.
 --------------------------------------------------
 
 The power-up bench's trials ran with a 10 ns largest step, and ngspice took
-``e_out``'s edges in a single step. One trial at 18 us at ss_cold, run again
+``e_out``'s edges in a single step. One trial at 18 us at ss_cold (the deck of
+a ``signoff sim`` run, schematic energy path and extracted core), run again
 with other step patterns, gave a probe error of -1.2 % with no forced steps,
 +0.45 % and +0.99 % with breakpoints in parts of the pulse, and +0.70 % with
 breakpoints every 1 ns over the first 1.7 us of each probe; a 2 ns largest
