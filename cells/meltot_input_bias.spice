@@ -11,8 +11,8 @@ xrfp    pb   pbf  vdd  sky130_fd_pr__res_high_po_0p35 l=96 $ 100 kOhm
 xcfp    pbf  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 0.8 MHz with the gates on pbf
 xmsn    pbsr nb   vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=2              ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1 unit, 10 uA
 xmsd    pbsr pbsr vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2              ad=9.28 as=9.28 pd=64.6 ps=64.6 $ diode of the input bias source, a quarter of the unit density
-xrfs    pbsr pbs  vdd  sky130_fd_pr__res_high_po_0p35 l=96 $ 100 kOhm
-xcfs    pbs  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF; the bias source adds some 20 pF of gate, so the pole is near 70 kHz
+xrfs    pbsr pbs  vdd  sky130_fd_pr__res_high_po_0p35 l=9.6 $ 10 kOhm, pole near 0.7 MHz with the bias source gate, so the mirror settles within 2 us of power-up
+xcfs    pbs  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside some 20 pF of bias source gate
 xrfn    nb   nbf  vss  sky130_fd_pr__res_high_po_0p35 l=96 $ 100 kOhm
 xcfn    nbf  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF; with the gates on nbf the pole is near 0.3 MHz
 

@@ -246,6 +246,21 @@ through the bias mirrors that set the unit current, so at ss_hot a sample
 one sigma high would reach the bias source's limit. Only tt is run with
 mismatch.
 
+1.17 Bias source slow after power-up
+-----------------------------------
+
+The filter of the bias source's gate line ``pbs`` (100 kOhm into 1.8 pF and
+the source's own 20 pF of gate) set a time constant of 2.2 us, so the 600 uA
+bias source, and the mirror with it, was still rising 5 us after the supply
+ramp: the low-range copy carried 51.7 uA at 5.25 us and 57 uA at 6 us against
+60 uA at DC (powerup bench at tt in the low range, schematic energy path and
+extracted core). That drift released the clamp after power-up (note 3.22).
+``xrfs`` is now 10 kOhm, which puts the pole near 0.7 MHz, and ``mg`` settles
+within 2 us of the ramp. The filter passes more of the reference diode's
+noise: 1.67 against 1.60 mV rms at ``vt`` at ff_hot, and jitter_160fc reads
+71.8 against 68.9 ps at ff_hot and 73.4 against 70.7 ps at ss_hot (jitter
+bench, ``signoff sim`` before and after the change, extracted core).
+
 2 DAC and timing discriminator
 ==============================
 
@@ -544,6 +559,32 @@ against the row's 3 %. The full-scale high-range ToT grows by 0.2 %. The
 devices on ``snsd`` are the likely path, through ``xmssc`` while the clamp
 is released; this was not traced further.
 
+3.22 Low range dead after power-up
+----------------------------------
+
+In the low range the clamp released about 5 us after the power-up ramp with
+no charge, ``vint`` fell to 0.09 V and ``e_out`` stayed high through the whole
+40 us idle run (powerup bench at tt with ``range_level=0``). The powerup bench
+judged the high range alone, where the same drift is eight times smaller, so
+the row read 16.25 us. Plots of ``hold``, ``pbs``, ``mg``, ``ncg``,
+``dsense`` and ``vint`` from a copy of the deck showed the cause. The holder,
+sped up by the power-up gear, brought the nulling current down to the copy
+while the copy was still rising with the bias source (note 1.17). The copy
+then outran the holder, the clamp released on that drift, and the release
+froze the holder at 51.6 uA. With ``vint`` at the floor ``xmcas`` and the copy
+cascode leave saturation, so the copy settles near 53 uA instead of 60 uA,
+and the watchdog's 21 nA into 16 pF needs some 45 us to lift the nulling the
+8 uA that the clamp needs to take hold again.
+
+The fix is at the bias source: with its filter at 10 kOhm the copy has settled
+before the holder arrives, so no mechanism was added to the energy path. The
+powerup bench, which now judges both ranges, reads 11.0 us (high range) and
+9.1 us (low range) at tt, 14.75 and 14.4 us at ss_cold and 14.4 and 8.4 us at
+ss_hot (``signoff sim`` of the powerup bench, schematic energy path and
+extracted core). The small ``xmxs`` of note 3.11 and the gear's slew aid,
+which both keep the holder from arriving before the copy has settled, were
+kept; whether they can go now was not tried.
+
 4 Benches and measurement
 =========================
 
@@ -668,6 +709,20 @@ trial reads +0.68 %, and a trial at ss_cold takes about 1.5 minutes alone on
 the machine. The search now starts at 8 us, about where the idle levels
 settle (7.4 to 13.1 us), not at 2 us, where the probe never settled, which
 saves two trials a corner.
+
+4.11 Power-up judged in both ranges
+-----------------------------------
+
+The powerup bench now runs the power-up, the idle run and the probe search in
+each range and prints the later of the two settling times. The low range's
+probe is 10 pixels fired at once, which puts the same 0.2 pC on the
+integrator as the high range's 80 LYSO pixels. So that both ranges cost less
+than the one did, the later copy of the probe is fired once in each range,
+50 us after the latest trial time, and every trial is held to its ToT, so a
+trial runs only to 2 us past its own probe's ToT. The search runs from 8 to
+20 us, the row's limit, and the idle run is 30 us. At tt the run simulates
+59700 time points for both ranges against about 78000 for the high range
+alone before.
 
 5 Layout
 ========

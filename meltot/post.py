@@ -216,21 +216,27 @@ def probe_settling(table):
     return at[start], error[start]
 
 
-def powerup():
-    table = read("powerup.txt", ["time", "v(in)", "v(t_out)", "v(e_out)", "v(xchan.vint)"])
-    probes = read("powerup_probe.txt", ["probe_us", "tot_us", "later_us"])
+def range_settling(label):
+    """Settling time of one range in s, and the probe's ToT error in %."""
+    table = read(f"powerup_{label}.txt", ["time", "v(in)", "v(t_out)", "v(e_out)", "v(xchan.vint)"])
+    probes = read(f"powerup_probe_{label}.txt", ["probe_us", "tot_us", "later_us"])
     idle = idle_settling(table)
     probe, error = probe_settling(probes)
 
     # Not settled: the whole idle run is the figure, which misses the row.
     if idle is None or probe is None:
         print(f"{table.path}: {'idle levels' if idle is None else 'probe ToT'} not settled", file=sys.stderr)
-        settle = table["time"][-1]
-    else:
-        settle = max(idle, probe)
-    say("idle_settle_us", (idle if idle is not None else table["time"][-1]) * 1e6)
-    say("probe_error_pct", error)
-    say("settle_us", settle * 1e6)
+        return table["time"][-1], error
+    return max(idle, probe), error
+
+
+def powerup():
+    settle = {}
+    for label in ("high", "low"):
+        settle[label], error = range_settling(label)
+        say(f"settle_{label}_us", settle[label] * 1e6)
+        say(f"probe_error_{label}_pct", error)
+    say("settle_us", max(settle.values()) * 1e6)
 
 
 # ------------------------------------------------------------------------------

@@ -199,58 +199,76 @@ def test_dac_descending_is_not_monotonic_when_it_turns(folder, capsys):
     assert figures(capsys, "dac")["monotonic"] == 0
 
 
-def powerup_files(folder, probes, e_out=((1e-6, 4e-6),)):
+SETTLED_PROBES = [(20, 1.60, 1.60), (2, 1.60, 1.60)]
+
+
+def powerup_files(folder, probes, e_out=((1e-6, 4e-6),), low_probes=SETTLED_PROBES):
+    """The high range gets the probes given; the low range settles at once unless told."""
     time = np.linspace(0, 30e-6, 30001)
     level_in = 1.1 + 0.05 * np.exp(-time / 2e-6)
-    write(folder, "powerup.txt", {"time": time, "v(in)": level_in, "v(t_out)": np.zeros_like(time),
-                                  "v(e_out)": logic(time, list(e_out)), "v(xchan.vint)": np.full_like(time, 1.5)})
-    rows = np.zeros((8, 3))
-    rows[:len(probes)] = probes
-    write(folder, "powerup_probe.txt", {"probe_index": np.arange(8.0), "probe_us": rows[:, 0],
-                                        "tot_us": rows[:, 1], "later_us": rows[:, 2]})
+    for label, tried in (("high", probes), ("low", low_probes)):
+        write(folder, f"powerup_{label}.txt", {"time": time, "v(in)": level_in, "v(t_out)": np.zeros_like(time),
+                                               "v(e_out)": logic(time, list(e_out)),
+                                               "v(xchan.vint)": np.full_like(time, 1.5)})
+        rows = np.zeros((8, 3))
+        rows[:len(tried)] = tried
+        write(folder, f"powerup_probe_{label}.txt", {"probe_index": np.arange(8.0), "probe_us": rows[:, 0],
+                                                     "tot_us": rows[:, 1], "later_us": rows[:, 2]})
 
 
 def test_powerup_settle_time_from_idle_levels(folder, capsys):
     # in comes within 2 mV at 2 ln(25) = 6.44 us, after e_out has fallen; the probe passes at 2 us
-    powerup_files(folder, [(24, 1.60, 1.60), (2, 1.605, 1.60)])
+    powerup_files(folder, [(20, 1.60, 1.60), (2, 1.605, 1.60)])
     found = figures(capsys, "powerup")
     assert found["settle_us"] == pytest.approx(6.44, abs=0.01)
-    assert found["probe_error_pct"] == pytest.approx(0.3125, rel=1e-3)
+    assert found["probe_error_high_pct"] == pytest.approx(0.3125, rel=1e-3)
 
 
 def test_powerup_settle_time_from_probe(folder, capsys):
-    # bisection order: 24 passes, 2 fails, 13 passes, 7.5 fails, 10.25 passes
-    tried = [(24, 1.60, 1.60), (2, 0.80, 1.60), (13, 1.598, 1.60), (7.5, 1.50, 1.60), (10.25, 1.61, 1.60)]
+    # bisection order: 20 passes, 2 fails, 11 passes, 6.5 fails, 8.75 passes
+    tried = [(20, 1.60, 1.60), (2, 0.80, 1.60), (11, 1.598, 1.60), (6.5, 1.50, 1.60), (8.75, 1.61, 1.60)]
     powerup_files(folder, tried)
     found = figures(capsys, "powerup")
-    assert found["settle_us"] == pytest.approx(10.25, abs=1e-6)
-    assert found["probe_error_pct"] == pytest.approx(0.625, rel=1e-3)
+    assert found["settle_us"] == pytest.approx(8.75, abs=1e-6)
+    assert found["probe_error_high_pct"] == pytest.approx(0.625, rel=1e-3)
+
+
+def test_powerup_settle_time_is_the_later_range(folder, capsys):
+    early = [(20, 1.60, 1.60), (2, 0.80, 1.60), (11, 1.598, 1.60), (6.5, 1.50, 1.60), (8.75, 1.61, 1.60)]
+    late = [(20, 1.60, 1.60), (2, 0.80, 1.60), (11, 1.40, 1.60), (15.5, 1.599, 1.60), (13.25, 1.601, 1.60)]
+    for high, low in ((early, late), (late, early)):
+        powerup_files(folder, high, low_probes=low)
+        found = figures(capsys, "powerup")
+        assert found["settle_us"] == pytest.approx(13.25, abs=1e-6)
+        assert sorted([found["settle_high_us"], found["settle_low_us"]]) == pytest.approx([8.75, 13.25])
 
 
 def test_powerup_probe_error_of_two_percent_either_way_is_not_settled(folder, capsys):
     for short in (True, False):
         tot = 1.568 if short else 1.632
-        powerup_files(folder, [(24, 1.60, 1.60), (2, tot, 1.60)])
-        assert figures(capsys, "powerup")["settle_us"] == pytest.approx(24, abs=1e-6)
+        powerup_files(folder, [(20, 1.60, 1.60), (2, tot, 1.60)])
+        assert figures(capsys, "powerup")["settle_us"] == pytest.approx(20, abs=1e-6)
 
 
 def test_powerup_probe_missing_at_the_latest_time_fails_the_row(folder, capsys):
-    powerup_files(folder, [(24, 0.0, 1.60)])
-    found = figures(capsys, "powerup")
-    assert found["settle_us"] == pytest.approx(30, abs=1e-6)
-    assert found["probe_error_pct"] == -100
+    for high, low in (([(20, 0.0, 1.60)], SETTLED_PROBES), (SETTLED_PROBES, [(20, 0.0, 1.60)])):
+        powerup_files(folder, high, low_probes=low)
+        found = figures(capsys, "powerup")
+        assert found["settle_us"] == pytest.approx(30, abs=1e-6)
+        assert min(found["probe_error_high_pct"], found["probe_error_low_pct"]) == -100
 
 
 def test_powerup_without_a_later_pulse_fails(folder, capsys):
-    powerup_files(folder, [(24, 1.60, 0.0)])
+    powerup_files(folder, SETTLED_PROBES, low_probes=[(20, 1.60, 0.0)])
     assert post.main(["powerup"]) == 1
 
 
 def test_powerup_without_probe_file_fails(folder, capsys):
-    powerup_files(folder, [(24, 1.60, 1.60)])
-    (folder / "powerup_probe.txt").unlink()
-    assert post.main(["powerup"]) == 1
-    assert "powerup_probe.txt" in capsys.readouterr().err
+    for label in ("high", "low"):
+        powerup_files(folder, SETTLED_PROBES)
+        (folder / f"powerup_probe_{label}.txt").unlink()
+        assert post.main(["powerup"]) == 1
+        assert f"powerup_probe_{label}.txt" in capsys.readouterr().err
 
 
 def test_missing_file_fails(folder, capsys):
