@@ -10,7 +10,7 @@
 
 * 80 fC for the level, then 1.6 pC and 8 pC fired at once. make sim fires
 * one pixel first instead (ngspice -D first_pixels=1).
-xlevel  cathode fired meltot_fire_once n={0.5*level_run}    t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run}    t0=0.2u
 xsmall  cathode fired meltot_fire_once n={first_pixels*(1-level_run)} t0=2u
 xlarge  cathode fired meltot_fire_once n={50*(1-level_run)} t0=5u
 * marker for the post-processing, through 0.5 V at each avalanche
@@ -25,8 +25,8 @@ if $?first_pixels
 end
 
 * level of 80 fC
-tran 0.05n 2.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=2u to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_level min v(xchan.vt) from=0.2u to=0.4u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 reset

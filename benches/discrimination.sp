@@ -9,7 +9,7 @@
 .param level_run=1
 
 * 80 fC for the level, then 160 fC and 40 fC against it
-xlevel  cathode fired meltot_fire_once n={0.5*level_run}       t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run}       t0=0.2u
 xone    cathode fired meltot_fire_once n={1.0*(1-level_run)}   t0=2u
 xquart  cathode fired meltot_fire_once n={0.25*(1-level_run)}  t0=4u
 * marker for the post-processing, through 0.5 V at each avalanche
@@ -21,9 +21,9 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC: the lowest vt of a half pixel
-tran 0.05n 2.5u 0 1n
-meas tran vt_idle   avg v(xchan.vt) from=1.8u to=1.99u
-meas tran vt_level  min v(xchan.vt) from=2u   to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_idle   avg v(xchan.vt) from=0.1u to=0.19u
+meas tran vt_level  min v(xchan.vt) from=0.2u to=0.4u
 let level_80fc_mv = (vt_idle - vt_level)*1e3
 print level_80fc_mv
 alterparam threshold = $&vt_level

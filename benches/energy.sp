@@ -10,7 +10,7 @@
 
 * 80 fC for the level; then one pixel fired at once in the low range, or
 * eight pixels in the LYSO profile in the high range, from the operating point
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=0.2u
 xlow    cathode fired meltot_fire_once n={1*low_run}     t0=4u
 xhigh   cathode fired meltot_fire_lyso n={8*high_run}    t0=4u
 * marker for the post-processing, through 0.5 V at the avalanche
@@ -22,8 +22,8 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 2.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=2u to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_level min v(xchan.vt) from=0.2u to=0.4u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 

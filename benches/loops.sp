@@ -18,7 +18,7 @@ xepath  vdd 0 mg range vth_e e_out vint dsense dref nb pb ncas ncas   meltot_ene
 xedisc  vdd 0 dsense dref e_out nb pb                       meltot_energy_disc
 xtload  t_out vdd 0 meltot_output_load
 xeload  e_out vdd 0 meltot_output_load
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=0.2u
 
 * Test currents with 1 ns edges, from the operating point: 20 nA into vint
 * (an eighth of I) from 3 to 11 us, then 2 uA into vt (5 mV, under the
@@ -35,8 +35,8 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 2.5u 0 1n
-meas tran vt_level min v(vt) from=2u to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_level min v(vt) from=0.2u to=0.4u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 alterparam step_on = 1

@@ -8,12 +8,12 @@
 .param vdd=1.8 code=32 range_level=0 threshold=0 settled=1
 .param level_run=1
 
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=0.2u
 
 .control
 * level of 80 fC
-tran 0.05n 2.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=2u to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_level min v(xchan.vt) from=0.2u to=0.4u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 reset

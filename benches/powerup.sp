@@ -16,7 +16,7 @@
 * The probe is 80 LYSO pixels in the high range (12.8 pC) and 10 pixels fired
 * at once in the low range (1.6 pC), the same 0.2 pC on the integrator. The
 * later copy is fired once in each range, 50 us after the latest probe time.
-xlevel  cathode fired meltot_fire_once n={0.5*level_run}                  t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run}                  t0=0.2u
 xprobeh cathode fired meltot_fire_lyso n={80*probe_run*range_level}       t0={probe_at}
 xprobel cathode fired meltot_fire_once n={10*probe_run*(1-range_level)}   t0={probe_at}
 xlaterh cathode fired meltot_fire_lyso n={80*later_run*range_level}       t0={later_at}
@@ -44,8 +44,8 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 2.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=2u to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_level min v(xchan.vt) from=0.2u to=0.4u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 alterparam settled = 0

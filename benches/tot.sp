@@ -17,7 +17,7 @@
 * settled.
 .param t1=3u t2=4.16u t3=5.48u t4=7.28u t5=9.88u t6=14.88u t7=23.88u
 
-xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run} t0=0.2u
 
 xlow1   cathode fired meltot_fire_once n={1*low_run}     t0={t1}
 xlow2   cathode fired meltot_fire_once n={2*low_run}     t0={t2}
@@ -50,8 +50,8 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 2.5u 0 1n
-meas tran vt_level min v(xchan.vt) from=2u to=2.2u
+tran 0.05n 0.45u 0 1n
+meas tran vt_level min v(xchan.vt) from=0.2u to=0.4u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 

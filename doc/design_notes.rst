@@ -583,7 +583,9 @@ powerup bench, which now judges both ranges, reads 11.0 us (high range) and
 ss_hot (``signoff sim`` of the powerup bench, schematic energy path and
 extracted core). The small ``xmxs`` of note 3.11 and the gear's slew aid,
 which both keep the holder from arriving before the copy has settled, were
-kept; whether they can go now was not tried.
+kept. A trial without the slew aid, with the gear's sense units on ``gsum``
+from the start, died in the low range at tt as before, but at 2 us: the gear's
+sense on the excess brought ``hold`` to its end before the mirror had risen.
 
 4 Benches and measurement
 =========================
@@ -721,8 +723,26 @@ than the one did, the later copy of the probe is fired once in each range,
 50 us after the latest trial time, and every trial is held to its ToT, so a
 trial runs only to 2 us past its own probe's ToT. The search runs from 8 to
 20 us, the row's limit, and the idle run is 30 us. At tt the run simulates
-59700 time points for both ranges against about 78000 for the high range
-alone before.
+59700 time points for both ranges against 47300 for the high range alone
+before. About 5000 of them fall in 0.6 us of the low range's idle run, where
+the gear's slew aid switches off as ``ncg`` rises through the inverter that
+enables the gear's sense units.
+
+4.12 Level runs of 2.5 us
+-------------------------
+
+Ten benches measure the 80 fC level of ``vt`` with a half pixel before their
+main runs, and each fired it 2 us into a run with a 1 ns largest step. The
+runs start from the operating point, so the half pixel is now fired at
+0.2 us and the run ends at 0.45 us, which saves some 2000 time points in
+each of about 80 runs. The discrimination bench at tt reads the same idle
+``vt`` (0.92076 V) as before and a level of 15.70 mV against 14.64 mV. The
+difference is the step pattern, not the circuit: the marker and the unused
+one-pixel source planted breakpoints at 2 us, beside the half pixel, and the
+lowest ``vt`` is read at the time points of a dip a few ns wide. The powerup
+bench, which has no such breakpoints, read 0.90503 V both before and after
+the filter change of note 1.17 and reads the same level as the new
+discrimination bench (0.90506 V).
 
 5 Layout
 ========
