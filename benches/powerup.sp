@@ -54,6 +54,8 @@ foreach range 1 0
   alterparam range_level = $range
   alterparam probe_run = 0
   alterparam later_run = 0
+  alterparam probe_at = 100u
+  alterparam later_at = 150u
   alterparam edge_from = 0.5u
   alterparam edge_span = 1.2u
 

@@ -722,11 +722,12 @@ integrator as the high range's 80 LYSO pixels. So that both ranges cost less
 than the one did, the later copy of the probe is fired once in each range,
 50 us after the latest trial time, and every trial is held to its ToT, so a
 trial runs only to 2 us past its own probe's ToT. The search runs from 8 to
-20 us, the row's limit, and the idle run is 30 us. At tt the run simulates
-59700 time points for both ranges against 47300 for the high range alone
-before. About 5000 of them fall in 0.6 us of the low range's idle run, where
-the gear's slew aid switches off as ``ncg`` rises through the inverter that
-enables the gear's sense units.
+20 us, the row's limit, and the idle run is 30 us. The probe times are set
+back past the idle run before each range: a first version left them at the
+high range's last trial, so the low range's idle run carried that trial's
+1 ns breakpoints and some 5000 extra time points. At tt the bench now
+simulates 51500 time points for both ranges against 47300 for the high range
+alone before (``signoff sim`` of the powerup bench at tt on both commits).
 
 4.12 Level runs of 2.5 us
 -------------------------
