@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS       := signoff/core.toml signoff/meltot.toml
 BUILD         := build
 
-.PHONY: all sim test layout layout-png signoff check clean
+.PHONY: all sim test layout layout-png signoff check sweeps clean
 
 all: check
 
@@ -27,6 +27,12 @@ layout:
 
 layout-png:
 	$(LAYOUT_PYTHON) layout/draw_core.py --out $(BUILD)/layout --png doc
+
+# long ToT sweeps and the photopeak from the behavioural model at every
+# corner, into doc/; not part of check. A corner that fails is written down.
+sweeps: layout
+	-signoff sim signoff/meltot.toml model --samples 0 -j 2 --out $(BUILD)/sweeps
+	$(PYTHON) -m meltot.sweeps $(BUILD)/sweeps doc "make sweeps"
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

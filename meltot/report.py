@@ -61,12 +61,18 @@ def placed_cells(deck, seen=None):
 
 def views(config):
     """Bench name to 'extracted core' where it places a drawn block, else
-    'schematic'. The top cell meltot_channel holds every block."""
+    'schematic'. The top cell meltot_channel holds every block; a command
+    bench places the blocks that its cell key lists."""
     settings = tomllib.loads(Path(config).read_text())
     drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
     root = Path(config).resolve().parent.parent
     found = {}
     for entry in settings.get("bench", []):
+        if "command" in entry:
+            listed = entry.get("cell", [])
+            listed = {listed} if isinstance(listed, str) else set(listed)
+            found[entry["name"]] = "extracted core" if listed & drawn else "schematic"
+            continue
         if not drawn or "deck" not in entry:
             found[entry["name"]] = "schematic"
             continue

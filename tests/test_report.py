@@ -68,6 +68,18 @@ def test_schematic_blocks_alone_read_schematic(tmp_path):
     assert "| gain | min 40 | 45 | 45 (tt) | schematic | ac | met |" in lines
 
 
+def test_command_bench_reads_its_cell_list(tmp_path):
+    (tmp_path / "config.toml").write_text('[[cell]]\nname = "meltot_input_stage"\nlayout = "build/a.gds"\n'
+                                          '[[bench]]\nname = "model"\ncommand = "run"\ncell = ["meltot_bias", "meltot_input_stage"]\n'
+                                          '[[bench]]\nname = "bias"\ncommand = "run"\ncell = "meltot_bias"\n'
+                                          '[[spec]]\nname = "agree"\nfigure = "model.error_pct"\nmax = 3\n'
+                                          '[[spec]]\nname = "rail"\nfigure = "bias.rail_v"\nmax = 1\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nagree,tt,0.5,%,schematic\nrail,tt,0.7,V,schematic\n")
+    lines = report.table(tmp_path / "config.toml", tmp_path / "values.csv").split("\n")
+    assert "| agree | max 3 | 0.5 | 0.5 (tt) | extracted core | model | met |" in lines
+    assert "| rail | max 1 | 0.7 | 0.7 (tt) | schematic | bias | met |" in lines
+
+
 def test_row_on_a_drawn_block_alone_reads_extracted(tmp_path):
     (tmp_path / "config.toml").write_text('[[bench]]\nname = "trip"\ndeck = "trip.sp"\n'
                                           '[[spec]]\nname = "hysteresis"\nfigure = "trip.hysteresis_mv"\nmin = 2\nmax = 5\n')
