@@ -105,17 +105,17 @@ def block_name(name):
 
 
 def pwl_source(channel, idle):
-    """vvt: idle vt less the model's swing, one pixel at 5 ns, ten at 45 ns;
-    points every 10 ps for 5 ns from each avalanche, then every 0.2 ns."""
-    points = [(0.0, 0.0)]
-    stops = list(TIMING_FIRES[1:]) + [TIMING_FIRES[-1] + 10e-9]
-    for pixels, fire, stop in zip(TIMING_PIXELS, TIMING_FIRES, stops):
+    """vvt: idle vt less the model's swings of one pixel at 5 ns and ten at
+    45 ns, summed; points every 10 ps for 5 ns from each avalanche, else
+    every 0.2 ns."""
+    end = TIMING_FIRES[-1] + 10e-9
+    moments = [np.arange(0, end, 0.2e-9)] + [np.arange(fire, fire + 5e-9, 10e-12) for fire in TIMING_FIRES]
+    moments = np.unique(np.round(np.concatenate(moments), 15))
+    swing = np.zeros_like(moments)
+    for pixels, fire in zip(TIMING_PIXELS, TIMING_FIRES):
         time, depth = channel.timing_swing(pixels)
-        fine = int(5e-9 / model.TIMING_STEP)
-        last = int((stop - fire) / model.TIMING_STEP) - 1
-        kept = np.concatenate([np.arange(0, fine, 5), np.arange(fine, last, 100)])
-        points += [(fire + time[index], depth[index]) for index in kept]
-    text = "\n+ ".join(f"{moment:.6e} {idle - swing:.6e}" for moment, swing in points)
+        swing += np.interp(moments - fire, time, depth, left=0.0, right=0.0)
+    text = "\n+ ".join(f"{moment:.6e} {idle - value:.6e}" for moment, value in zip(moments, swing))
     return f"vvt vt_src 0 pwl({text})\n"
 
 
