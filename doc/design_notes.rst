@@ -669,6 +669,63 @@ the machine. The search now starts at 8 us, about where the idle levels
 settle (7.4 to 13.1 us), not at 2 us, where the probe never settled, which
 saves two trials a corner.
 
+4.11 Release transient in the model's test charge
+-------------------------------------------------
+
+The first model bench fitted its integrator to the depth of ``vint`` after
+small test charges (five pixels fired at once, 16 LYSO pixels). That depth
+did not return at a steady slope: after five pixels at tt it fell back at
+42 mV/us 100 ns after its peak and at 72 mV/us from 300 ns on, while
+``hold`` took some 150 ns to complete the 0.12 mV step of note 3.17 (block
+deck of the input blocks and the energy path, tt). The fit read k = 0.105
+and g = 92 nS, and missed the ToT of 8 pC by 4.2 % (low range) and 13.6 %
+(high range) at tt. The bench now reads slopes of two test currents held long
+enough: 4 uA out of ``vint`` for 200 ns and a step into the pin for 600 ns,
+each from 80 or 300 ns after its start and from 300 ns after its end. Four
+linear equations give C, I - I_dc, g and k, and t0 is what the model's
+released time leaves of the pin step's ToT.
+
+4.12 Discriminator chatter moved the mirror
+-------------------------------------------
+
+An 8 uA step into the pin held ``vt`` within 2 mV of ``vth_t`` at the
+80 fC level for 600 ns. ``t_out`` toggled, and the current of the energy
+path's regulated cascode moved between 1.84 and 2.28 uA, where with
+``vth_t`` at 0 V it stayed at 2.01 uA (model bench's block deck, tt). The
+copy ratio read from such a run missed the low range's 8 pC ToT by 9.8 %. The
+timing discriminator's switching therefore reaches the mirror. A SiPM pulse
+crosses the threshold once and is not affected, but a signal that dwells at
+the threshold would move the energy copy while it chatters. The model bench
+holds ``vth_t`` at 0 V in its energy runs.
+
+4.13 Idle LYSO source and the operating point at ff_cold
+--------------------------------------------------------
+
+At ff_cold the channel's operating point failed gmin and source stepping and
+fell back to ngspice's transient operating point when the netlist held a
+LYSO source firing no charge; the same harness without it converges by gmin
+stepping. The model bench takes its operating points from a deck without
+charge sources (``benches/model_point.sp``), in both ranges, and its later
+runs start from them as nodesets, which also cuts each operating point from
+about 10 s to 2 s.
+
+4.14 Sampled spectrum wrapped round the model's energy grid
+-----------------------------------------------------------
+
+The model builds the mirror current of a pulse from its spectrum on a 4 us
+grid. The ringing of a pulse fired at once ahead of its start wrapped round to
+the end of the grid, where it released the model's clamp again, and the 8 pC
+ToT at ff_hot read 4.18 us against the channel's 3.47 us. The grid now starts
+16 ns before the charge.
+
+4.15 Timing edges of the model bench without a breakpoint grid
+--------------------------------------------------------------
+
+The model bench's timing run steps at most 50 ps and plants no breakpoints.
+With the 10 ps breakpoints of note 4.7 the same run took 5311 time points
+against 1094, and its delays after one and ten pixels differed by 0.7 and
+5.7 ps (tt).
+
 5 Layout
 ========
 

@@ -171,18 +171,6 @@ def timing_voltage(frequency, mirror, timing):
     return -timing.gain * mirror / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
 
 
-def crossing_time(time, depth, level):
-    """First time at which a depth (positive down) passes level, interpolated."""
-    above = np.flatnonzero(depth >= level)
-    if not above.size:
-        raise MeasurementError(f"the swing peaks at {depth.max() * 1e3:.3g} mV, under the level {level * 1e3:.3g} mV")
-    index = above[0]
-    if index == 0:
-        return float(time[0])
-    fraction = (level - depth[index - 1]) / (depth[index] - depth[index - 1])
-    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
-
-
 # ------------------------------------------------------------------------------
 # Energy path
 # ------------------------------------------------------------------------------
@@ -268,6 +256,10 @@ def waveform(spectrum, step, points):
     return np.fft.irfft(spectrum, points) / step
 
 
+# ------------------------------------------------------------------------------
+# Channel at one corner
+# ------------------------------------------------------------------------------
+
 @dataclass
 class Channel:
     """The channel at one corner: Zin, timing path, comparator delays and the
@@ -296,10 +288,6 @@ class Channel:
         """Depth of vt at its lowest for 80 fC, the timing threshold."""
         return float(self.timing_swing(0.5)[1].max())
 
-    def crossing(self, pixels):
-        time, depth = self.timing_swing(pixels)
-        return crossing_time(time, depth, self.level())
-
     def delay(self, pixels):
         """t_out after the avalanche, from the comparator's runs on the model's vt."""
         if pixels not in self.comparator:
@@ -323,11 +311,6 @@ class Channel:
         mirror = mirror_current(frequency, injected_current(frequency, step_spectrum(frequency, current, length), zin, self.sipm),
                                 zin, self.zin.capacitance) * np.exp(-2j * np.pi * frequency * ENERGY_LEAD)
         return waveform(mirror, ENERGY_STEP, ENERGY_POINTS) * ENERGY_STEP
-
-    def depth(self, charge, selected):
-        """Depth of vint at the start of each step of the energy grid."""
-        energy = self.energy[selected]
-        return integrator_depth(ENERGY_STEP, self.mirror_charge(charge, PROFILE_OF_RANGE[selected]), energy)[0]
 
     def tot(self, charge, selected):
         """ToT of a charge in a range, fired at once (0) or in the LYSO profile

@@ -158,17 +158,14 @@ def test_timing_swing_area_is_gain_times_charge(network):
     assert depth.sum() * model.TIMING_STEP == pytest.approx(2.2e3 * PIXEL, rel=1e-6)
     assert channel.level() == pytest.approx(channel.timing_swing(0.5)[1].max())
     assert channel.timing_swing(2)[1].max() == pytest.approx(2 * depth.max(), rel=1e-9)
-    assert channel.crossing(10) < channel.crossing(1)
 
 
-def test_crossing_time_interpolates():
-    time = np.array([0.0, 1e-9, 2e-9])
-    assert model.crossing_time(time, np.array([0.0, 0.01, 0.03]), 0.02) == pytest.approx(1.5e-9)
-
-
-def test_crossing_time_refuses_a_swing_under_the_level():
-    with pytest.raises(MeasurementError, match="under the level"):
-        model.crossing_time(np.array([0.0, 1e-9]), np.array([0.0, 0.01]), 0.02)
+def test_delay_needs_a_comparator_run(network):
+    channel = hand_set_channel(network[1])
+    channel.comparator = {1: 3.2e-9, 10: 1.6e-9}
+    assert channel.delay(10) == 1.6e-9
+    with pytest.raises(MeasurementError, match="no comparator run for 5 pixels"):
+        channel.delay(5)
 
 
 # ------------------------------------------------------------------------------

@@ -149,8 +149,14 @@ Until then a run ends in SIGNOFF OPEN, and every open item stands in
 make sim        # one pixel and one 8 pC pulse at tt: prints the timing edge and ToT
 make layout     # GDS of the drawn core under build/layout (never committed)
 make layout-png # the layout plots in doc/
+make sweeps     # the model's ToT over 200 charges a range and a photopeak, every corner, into doc/
 make check      # unit tests, the layout, then signoff run on every configuration in signoff/
 ```
+
+`make sweeps` runs the model bench at every corner and is not part of
+`make check`. It writes `doc/model_sweeps.rst`, which names the run that made
+it and lists any corner that failed, and the plots `doc/model_tot_sweep.png`
+and `doc/model_spectrum.png`.
 
 `.ci/run` installs what the project uses and runs `make check`, then prints
 `signoff/pending`. Run R5 took 34 minutes 7 seconds on 8 cores alone on the
@@ -164,10 +170,10 @@ probe search (38 core-minutes) and the ToT bench (36) are its largest parts.
 | cells/ | one subcircuit per block, and the top cell `meltot_channel` |
 | layout/ | `draw_core.py`, the klayout.db script that draws the input stage and the timing discriminator |
 | benches/ | ngspice benches, the SiPM model and the fixtures around the channel |
-| meltot/ | waveform measurements, the figures each bench prints after its run, the README table |
+| meltot/ | waveform measurements, the figures each bench prints after its run, the behavioural model (`model.py`), its bench and sweeps, the README table |
 | signoff/ | sign-off configurations (`meltot.toml` for the channel, `core.toml` for the drawn blocks), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the SiPM fixture; planted faults |
-| doc/ | design review table, design notes, layout plots; `attempts/` holds the records of the attempts at rows still missed |
+| doc/ | design review table, design notes, the model's sweeps and their plots, layout plots; `attempts/` holds the records of the attempts at rows still missed |
 
 The layout plots are `doc/timing_disc_layout.png` and `doc/input_stage_layout.png`,
 drawn by `make layout-png` (`layout/draw_core.py --png`).
