@@ -34,7 +34,7 @@ set wr_vecnames
 alterparam threshold = $threshold
 alterparam range_level = $range_level
 
-* stage 1: operating point, and Zin and vt per pin current from 1 MHz to 10 GHz
+* stage 1: operating point, and Zin and vt per pin current from 100 kHz to 10 GHz
 if $stage = 1
   reset
   save all @m.xepath.xmretc.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -42,7 +42,7 @@ if $stage = 1
   let return_current = @m.xepath.xmretc.msky130_fd_pr__pfet_01v8_lvt[id]
   let vt_idle = v(vt)
   print return_current vt_idle > model_blocks_op.txt
-  ac dec 20 1meg 10G
+  ac dec 20 100k 10G
   let zin_re = real(v(in)/i(vinput))
   let zin_im = imag(v(in)/i(vinput))
   let vt_re = real(v(vt)/i(vinput))
