@@ -8,8 +8,8 @@ models, on the design as it stood when the note was written: block decks run
 while designing (at tt, 1.8 V and 27 C, unless the note names a corner), or
 the project's benches run by ``signoff sim`` or ``signoff run`` where the note
 names a bench. Figures are from the schematic, except where a note says that
-they come from the extracted layout (sections 4.7, 5 and 6, and the README's
-results).
+they come from the extracted layout (sections 4.7, 5, 6 and 7, and the
+README's results).
 
 1 Input stage
 =============
@@ -673,37 +673,38 @@ saves two trials a corner.
 -------------------------------------------------
 
 The first model bench fitted its integrator to the depth of ``vint`` after
-small test charges (five pixels fired at once, 16 LYSO pixels). That depth
-did not return at a steady slope: after five pixels at tt it fell back at
-42 mV/us 100 ns after its peak and at 72 mV/us from 300 ns on, while
-``hold`` took some 150 ns to complete the 0.12 mV step of note 3.17 (block
-deck of the input blocks and the energy path, tt). The fit read k = 0.105
+small test charges (five pixels fired at once, 16 LYSO pixels). That depth did
+not return at a steady slope: after five pixels at tt it fell back at 42 mV/us
+100 ns after its peak and at 72 mV/us from 300 ns on, while ``hold`` took some
+150 ns to complete the 0.12 mV step of note 3.17 (block deck of the input
+blocks and the energy path, extracted input stage, tt). The fit read k = 0.105
 and g = 92 nS, and missed the ToT of 8 pC by 4.2 % (low range) and 13.6 %
-(high range) at tt. The bench now reads slopes of two test currents held long
-enough: 4 uA out of ``vint`` for 200 ns and a step into the pin for 600 ns,
-each from 80 or 300 ns after its start and from 300 ns after its end. Four
-linear equations give C, I - I_dc, g and k, and t0 is what the model's
-released time leaves of the pin step's ToT.
+(high range) at tt (``signoff sim`` of that model bench, extracted core). The
+bench now reads slopes of two test currents held long enough: 4 uA out of
+``vint`` for 200 ns and a step into the pin for 600 ns, each from 80 or 300 ns
+after its start and from 300 ns after its end. Four linear equations give C,
+the net return current I - I_dc, g and k, and t0 is what the model's released
+time leaves of the pin step's ToT.
 
 4.12 Discriminator chatter moved the mirror
 -------------------------------------------
 
-An 8 uA step into the pin held ``vt`` within 2 mV of ``vth_t`` at the
-80 fC level for 600 ns. ``t_out`` toggled, and the current of the energy
-path's regulated cascode moved between 1.84 and 2.28 uA, where with
-``vth_t`` at 0 V it stayed at 2.01 uA (model bench's block deck, tt). The
-copy ratio read from such a run missed the low range's 8 pC ToT by 9.8 %. The
-timing discriminator's switching therefore reaches the mirror. A SiPM pulse
-crosses the threshold once and is not affected, but a signal that dwells at
-the threshold would move the energy copy while it chatters. The model bench
-holds ``vth_t`` at 0 V in its energy runs.
+An 8 uA step into the pin held ``vt`` within 2 mV of ``vth_t`` at the 80 fC
+level for 600 ns. ``t_out`` toggled, and the current of the energy path's
+regulated cascode moved between 1.84 and 2.28 uA, where with ``vth_t`` at 0 V
+it stayed at 2.01 uA (model bench's block deck, extracted input stage and
+timing discriminator, tt). The copy ratio read from such a run missed the low
+range's 8 pC ToT by 9.8 %. The timing discriminator's switching therefore
+reaches the mirror. A SiPM pulse crosses the threshold once and is not
+affected, but a signal that dwells at the threshold would move the energy copy
+while it chatters. The model bench holds ``vth_t`` at 0 V in its energy runs.
 
 4.13 Idle LYSO source and the operating point at ff_cold
 --------------------------------------------------------
 
 At ff_cold the channel's operating point failed gmin and source stepping and
-fell back to ngspice's transient operating point when the netlist held a
-LYSO source firing no charge; the same harness without it converges by gmin
+fell back to ngspice's transient operating point when the netlist held a LYSO
+source firing no charge; the same harness without it converges by gmin
 stepping. The model bench takes its operating points from a deck without
 charge sources (``benches/model_point.sp``), in both ranges, and its later
 runs start from them as nodesets, which also cuts each operating point from
@@ -712,19 +713,23 @@ about 10 s to 2 s.
 4.14 Sampled spectrum wrapped round the model's energy grid
 -----------------------------------------------------------
 
-The model builds the mirror current of a pulse from its spectrum on a 4 us
-grid. The ringing of a pulse fired at once ahead of its start wrapped round to
-the end of the grid, where it released the model's clamp again, and the 8 pC
-ToT at ff_hot read 4.18 us against the channel's 3.47 us. The grid now starts
-16 ns before the charge.
+The model builds the mirror current of a pulse from its spectrum on a
+sampled grid. The ringing of a pulse fired at once ahead of its start wrapped
+round to the end of the 4 us grid, where it released the model's clamp again,
+and the 8 pC ToT at ff_hot read 4.18 us against the channel's 3.47 us
+(``signoff sim`` of the model bench, extracted core). The grid now starts
+16 ns before the charge. The input's own ringing near 1 MHz, which Zin shows
+between 0.3 and 3 MHz, also outlasted the 4 us grid, and ToTs longer than the
+grid bent by up to 16 ns (ss_hot, low range). The grid is now 8 us long, and
+the AC run of the input blocks starts at 100 kHz.
 
 4.15 Timing edges of the model bench without a breakpoint grid
 --------------------------------------------------------------
 
 The model bench's timing run steps at most 50 ps and plants no breakpoints.
 With the 10 ps breakpoints of note 4.7 the same run took 5311 time points
-against 1094, and its delays after one and ten pixels differed by 0.7 and
-5.7 ps (tt).
+against 1094, and its delays after one and ten pixels differed by 0.7 and 5.7
+ps (tt, extracted core).
 
 5 Layout
 ========
@@ -882,3 +887,232 @@ nulling cascode change and before the gear: it reads 7292 nS with ff devices
 at 85 C and 1.62 V and 4357 nS with ss devices and low resistors at 85 C, at
 the worst step of the low range. Both fall under the vint row that stands in
 ``signoff/pending``; the cause at the ff corner was not traced.
+
+7 Behavioural model
+===================
+
+``meltot/model.py`` states the channel as equations in numpy and scipy. The
+model bench (``python3 -m meltot.model_bench``, a command bench of
+``signoff/meltot.toml``) takes every parameter from block runs at the corner
+being judged, through that corner's models and netlist, and then runs the
+channel at the same corner beside the model. Its decks are
+``benches/model_point.sp``, ``model_blocks.sp``, ``model_comparator.sp`` and
+``model_channel.sp``. ``make sweeps`` runs the bench at every corner and takes
+the model over the long ToT sweeps and a photopeak into
+``doc/model_sweeps.rst``.
+
+7.1 Equations
+-------------
+
+The avalanche current I of the fired pixels drives the benches' SiPM network,
+which Zin(f) loads at the pin. With y_d and y_q one pixel's diode and quench
+admittances, y_p their series and P the 1000 pixels, the current into the pin
+is::
+
+    i = I y_q / (y_d + y_q) / (1 + Zin (P y_p + s C_grid))
+
+The share that does not charge the pin's own capacitance C_in enters the
+mirror, and the timing node swings by::
+
+    i_m = i (1 - s C_in Zin)
+    v_t = -R i_m / ((1 + s/w1) (1 + s/w2))
+
+The timing threshold is the lowest v_t of 80 fC, and the delay of ``t_out``
+is the timing discriminator's own response to the model's v_t. While the
+clamp is released, the depth u of ``vint`` under its baseline follows::
+
+    C du/dt = k i_m - (I - I_dc) - g u
+
+and the ToT is the time from the release to the return plus t0. For a short
+pulse and a small g this is ToT = k Q / (I - I_dc) + t0.
+
+7.2 Parameters
+--------------
+
+The block runs place the bias, the input bias, the input stage, the DAC and
+the SiPM through ``benches/front_end.spice``, with the energy path and both
+discriminators beside them, at DAC code 32. The table lists each parameter,
+the run that gives it, and its value at tt (low range / high range) in the run
+of ``make sweeps`` at commit 73a05b0, with the input stage and the timing
+discriminator from their extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Parameter
+     - Block run
+     - tt
+   * - Zin(f), C_in
+     - AC run from 100 kHz to 10 GHz, 20 points a decade, current into the pin
+     - 25.9 Ohm at 10 MHz, C_in 1.15 pF
+   * - R, f1, f2
+     - the same run, vt per pin current over the mirror's share, fitted from 2 MHz to 1 GHz
+     - 2.20 kOhm, 202 MHz, 487 MHz
+   * - delay of ``t_out``
+     - timing discriminator driven with the model's vt of one pixel and of ten, threshold at the model's 80 fC level
+     - 3.21 ns, 1.66 ns
+   * - I
+     - operating point, current of the return units
+     - 172.9 nA
+   * - C, I - I_dc, g, k
+     - 4 uA out of ``vint`` for 200 ns, and in a second run 8 uA (low range) or 64 uA (high range) into the pin for 600 ns, ``vth_t`` at 0 V in both
+     - C 2.60 pF; I_dc -15.1 / -9.7 nA; g 3.1 / 10.9 nS; k 0.1043 / 0.01299
+   * - t0
+     - ToT of the pin step less the model's released time
+     - 105.2 / 104.9 ns
+
+Across the five corners of that run k reads 0.1012 to 0.1065 in the low range
+and 0.01243 to 0.01346 in the high range, 14 to 21 % under the 1/8 and 1/64
+of the copies' widths, while their ratio stays between 7.90 and 8.14. I_dc
+differs between the ranges by 4 to 8 nA, which lowers the ratio of the ToT
+slopes to 7.74 to 7.99 in the model's sweeps.
+
+7.3 Agreement with the channel
+------------------------------
+
+The first table gives the ToT of 8 pC in each range at every corner, from the
+same run. The model's figures come from the behavioural model, and the
+channel's from the channel simulated with the input stage and the timing
+discriminator from their extracted layout and the other blocks from their
+schematic. The last column is the bench's CPU time at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 13 13 11 13 13 11 14
+
+   * - Corner
+     - Low, model (us)
+     - Low, channel (us)
+     - Error
+     - High, model (us)
+     - High, channel (us)
+     - Error
+     - Bench CPU
+   * - tt
+     - 4.537
+     - 4.524
+     - 0.29 %
+     - 0.673
+     - 0.679
+     - 0.91 %
+     - 130 s
+   * - ss_cold
+     - 5.935
+     - 5.966
+     - 0.53 %
+     - 0.861
+     - 0.862
+     - 0.04 %
+     - 162 s
+   * - ss_hot
+     - 4.982
+     - 4.958
+     - 0.48 %
+     - 0.739
+     - 0.738
+     - 0.07 %
+     - 142 s
+   * - ff_cold
+     - 4.052
+     - 4.054
+     - 0.06 %
+     - 0.607
+     - 0.619
+     - 2.00 %
+     - 143 s
+   * - ff_hot
+     - 3.475
+     - 3.469
+     - 0.15 %
+     - 0.532
+     - 0.540
+     - 1.51 %
+     - 130 s
+
+The second table gives the input impedance at 10 MHz and the delay of
+``t_out`` after one and ten pixels fired at once, each against the threshold
+at its own 80 fC level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 9 20 9 20 10
+
+   * - Corner
+     - Zin 10 MHz, model / channel
+     - Error
+     - Delay 1 px, model / channel
+     - Error
+     - Delay 10 px, model / channel
+     - Error
+   * - tt
+     - 25.86 / 25.76 Ohm
+     - 0.40 %
+     - 3.208 / 3.221 ns
+     - 13 ps
+     - 1.662 / 1.653 ns
+     - 9 ps
+   * - ss_cold
+     - 32.20 / 31.93 Ohm
+     - 0.83 %
+     - 3.256 / 3.188 ns
+     - 67 ps
+     - 1.729 / 1.709 ns
+     - 20 ps
+   * - ss_hot
+     - 38.00 / 37.88 Ohm
+     - 0.31 %
+     - 3.857 / 3.691 ns
+     - 166 ps
+     - 1.901 / 1.853 ns
+     - 48 ps
+   * - ff_cold
+     - 21.32 / 21.17 Ohm
+     - 0.67 %
+     - 2.732 / 2.851 ns
+     - 118 ps
+     - 1.428 / 1.431 ns
+     - 3 ps
+   * - ff_hot
+     - 24.55 / 24.51 Ohm
+     - 0.17 %
+     - 3.232 / 3.299 ns
+     - 66 ps
+     - 1.622 / 1.625 ns
+     - 3 ps
+
+The two ToT rows are the specification's (3 %). The other three rows are the
+project's own, with these limits:
+
+* ``model_zin_10meg``, at most 3 %: the model's Zin is the AC run of the input
+  blocks placed without the top cell, and it should stand for the channel as
+  closely as the specification asks of the ToT. The run reads 0.8 % at most.
+* ``model_delay_1px``, at most 250 ps: the model's delays serve to plan the
+  walk correction. From one pixel to ten the channel's delay falls by 1.42 to
+  1.84 ns over the corners, and 250 ps keeps the model within a sixth of that
+  where the comparator's overdrive is smallest and its delay steepest. The
+  worst is 166 ps at ss_hot, where the model's 80 fC level is 3 % above the
+  channel's.
+* ``model_delay_10px``, at most 100 ps, the jitter limit at one pixel. The
+  worst is 48 ps at ss_hot.
+
+The bench takes 130 to 162 CPU-seconds a corner in this run, and took 108 to
+167 s in three earlier runs of the same decks. The channel's 8 pC run in the low
+range and the two operating points from scratch are its largest parts.
+
+7.4 Planted fault
+-----------------
+
+``tests/faults/zero_switch_on_t_out.patch`` wires the energy path's ``e_out``
+input to ``t_out`` in the top cell. The clamp's loop-zero capacitor is then
+let go only while ``t_out`` is high, so it drains through most of each pulse
+and the clamp takes hold late. The block runs place the energy path on the
+right net, so the model does not move while the channel's ToT grows. The model
+bench on a scratch copy with the patch (``signoff sim`` of the model bench)
+read ``tot_error_high_pct`` 20.5 % and ``tot_error_low_pct`` 4.4 % at tt at
+commit 73a05b0, and 18.2 % and 4.8 % at ss_hot and 21.2 % and 4.4 % at ff_cold
+at commit dfbfe4b, whose model had a shorter energy grid. A slip inside a
+block, such as a missing return unit or a wrong copy ratio, reaches the block
+runs as well as the channel, so the model would follow it. The fault is
+therefore placed in the top cell. Its ``[[fault]]`` entry names
+``model_tot_8pc_high``, the shorter of the bench's two ToT runs.

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -62,6 +64,19 @@ def test_pin_capacitance_from_the_top_point(network):
 
 def test_pin_current_matches_ngspice(network):
     table, _ = network
+    frequency = table["frequency"]
+    pin = model.terminal_current(frequency, np.ones_like(frequency), network_zin(frequency))
+    assert pin == pytest.approx(table["pin_re"] + 1j * table["pin_im"], rel=1e-5)
+
+
+def test_pin_current_matches_the_benches_sipm_now(cases, tmp_path):
+    """The case's deck run again on the benches' sipm.spice as it stands."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the SiPM network cannot be checked")
+    done = subprocess.run(["ngspice", "-b", str(cases / "pin_network.sp")], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:]
+    table = read_table(tmp_path / "pin_network.txt", ["frequency", "pin_re", "pin_im"])
     frequency = table["frequency"]
     pin = model.terminal_current(frequency, np.ones_like(frequency), network_zin(frequency))
     assert pin == pytest.approx(table["pin_re"] + 1j * table["pin_im"], rel=1e-5)
