@@ -122,9 +122,9 @@ def comparator_delays(table, fires, supply):
     return delays
 
 
-def energy_pulse(table, fire, supply, column="v(e_out)"):
+def energy_pulse(table, fire, supply):
     """Width of the one finished e_out pulse that rises after fire."""
-    found = [pulse for pulse in edges.pulses(table["time"], table[column], supply / 2)
+    found = [pulse for pulse in edges.pulses(table["time"], table["v(e_out)"], supply / 2)
              if pulse.rise is not None and pulse.rise >= fire]
     if len(found) != 1 or not found[0].finished:
         raise MeasurementError(
