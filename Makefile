@@ -3,11 +3,12 @@
 # ==============================================================================
 
 PYTHON        ?= python3
+DATASHEET_RUN ?= the last signoff run
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS       := signoff/core.toml signoff/meltot.toml
 BUILD         := build
 
-.PHONY: all sim test layout layout-png signoff check sweeps clean
+.PHONY: all sim test layout layout-png signoff check sweeps datasheet clean
 
 all: check
 
@@ -33,6 +34,12 @@ layout-png:
 sweeps: layout
 	-signoff sim signoff/meltot.toml model --samples 0 -j 2 --out $(BUILD)/sweeps
 	$(PYTHON) -m meltot.sweeps $(BUILD)/sweeps doc "make sweeps"
+
+# figures tables and plots of doc/datasheet.rst from the last signoff run
+# (build/signoff) and the output of make sweeps (doc); name the run in
+# DATASHEET_RUN
+datasheet:
+	$(PYTHON) -m meltot.datasheet $(BUILD)/signoff doc doc "$(DATASHEET_RUN)" "make datasheet"
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -84,35 +84,56 @@ def views(config):
     return found
 
 
-def table(config, values):
-    known = benches(config)
-    view_of = views(config)
+def read_values(values):
+    """Values of a run by row: (where, value, netlist) for each line."""
     measured = defaultdict(list)
     with open(values, newline="") as stream:
         for entry in csv.DictReader(stream):
             measured[entry["row"]].append((entry["where"], float(entry["value"]), entry.get("netlist", "")))
+    return measured
 
-    lines = ["| Row | Limit | tt | Worst (where) | View | Bench | Status |", "|---|---|---|---|---|---|---|"]
+
+def figures(config, values):
+    """Each row of a configuration with its figure at tt, its worst figure and
+    where, the view of its bench and its status; the figures of a row without
+    values are None."""
+    known = benches(config)
+    view_of = views(config)
+    measured = read_values(values)
+    found_rows = []
     for row in rows(config):
         name, bench = row["name"], row["figure"].split(".")[0]
+        entry = {"name": name, "limit": limit(row), "bench": bench, "typical": None, "worst": None, "where": "", "view": ""}
         found = measured.get(name, [])
         if not found:
-            status = "not in the run's values (a run gave no value)" if bench in known else "not built"
-            lines.append(f"| {name} | {limit(row)} | | | | {bench} | {status} |")
+            entry["status"] = "not in the run's values (a run gave no value)" if bench in known else "not built"
+            found_rows.append(entry)
             continue
 
         def margin(value):
             bars = [value - row["min"]] if "min" in row else []
             return min(bars + ([row["max"] - value] if "max" in row else []))
 
-        where, worst, netlist = min(found, key=lambda entry: margin(entry[1]))
-        view = "extracted" if netlist == "layout" else view_of.get(bench, "schematic")
+        where, worst, netlist = min(found, key=lambda item: margin(item[1]))
         typical = [value for place, value, _ in found if place == "tt"]
-        typical_text = f"{min(typical, key=margin):.4g}" if typical else ""
-        status = "met" if margin(worst) >= 0 else "missed"
+        entry.update(typical=min(typical, key=margin) if typical else None, worst=worst, where=where,
+                     view="extracted" if netlist == "layout" else view_of.get(bench, "schematic"))
+        entry["status"] = "met" if margin(worst) >= 0 else "missed"
         if row.get("stretch"):
-            status += " (stretch)"
-        lines.append(f"| {name} | {limit(row)} | {typical_text} | {worst:.4g} ({where}) | {view} | {bench} | {status} |")
+            entry["status"] += " (stretch)"
+        found_rows.append(entry)
+    return found_rows
+
+
+def table(config, values):
+    lines = ["| Row | Limit | tt | Worst (where) | View | Bench | Status |", "|---|---|---|---|---|---|---|"]
+    for entry in figures(config, values):
+        if entry["worst"] is None:
+            lines.append(f"| {entry['name']} | {entry['limit']} | | | | {entry['bench']} | {entry['status']} |")
+            continue
+        typical_text = f"{entry['typical']:.4g}" if entry["typical"] is not None else ""
+        lines.append(f"| {entry['name']} | {entry['limit']} | {typical_text} | {entry['worst']:.4g} ({entry['where']}) "
+                     f"| {entry['view']} | {entry['bench']} | {entry['status']} |")
     return "\n".join(lines)
 
 

@@ -1,0 +1,225 @@
+==================================
+meltot datasheet
+==================================
+
+meltot is one SiPM readout channel for a time-of-flight PET module chip on
+SKY130. From one SiPM charge pulse it gives a timing edge on ``t_out`` and an
+energy pulse on ``e_out`` whose width grows linearly with charge (linearized
+time-over-threshold), in two ranges selected by a pin. Every figure in this
+datasheet names its source: the behavioural model, the schematic, or the
+extracted layout. The tables and plots marked as generated are written by
+``make datasheet`` (``python3 -m meltot.datasheet``) from the last sign-off
+run and from the output of ``make sweeps``.
+
+1 Channel
+=========
+
+The SiPM anode is bonded to ``in``. A regulated common-gate input stage holds
+``in`` at the level set by the 6-bit overvoltage DAC and passes the avalanche
+current to an NMOS mirror. A 1:1 copy drives the timing node ``vt``, and the
+timing discriminator asserts ``t_out`` while ``vt`` lies below ``vth_t``. A
+cascoded copy of 1/8 (range 0) or 1/64 (range 1) discharges the 2.5 pF
+integrator from its baseline, and a constant return current of about 0.17 uA
+brings it back, so the integrator stays below its baseline for a time
+proportional to charge. The energy discriminator holds ``e_out`` high for
+exactly that time. The input stage and the timing discriminator are drawn,
+and the channel's benches simulate them from their extracted layout
+(capacitance only), with every other block from its schematic.
+
+The block diagram below shows the blocks and the nets between them.
+
+::
+
+    SiPM anode                                          vth_t
+      |                 +----------------------+  vt  +-----------------+
+      +---- in ---------+ meltot_input_stage   +------+ meltot_timing_  +-- t_out
+                        | regulated common     |      | disc            |
+    dac0..5 +--------+  | gate, mirror, vt     |      +-----------------+
+    --------+ meltot_+--+ vreg        mg       +--+          range  vth_e
+            | dac    |  +----------------------+  |  +-------------+  dsense  +-------------+
+            +--------+                            +--+ meltot_     +--dref----+ meltot_     +-- e_out
+    ibias +-------------+  nb, pb to every block     | energy_path +<---------+ energy_disc |
+    ------+ meltot_bias +                            +-------------+   e_out  +-------------+
+          +-------------+
+
+2 Pins
+======
+
+The pins of the top cell ``meltot_channel`` are listed below in their order.
+
+=============  ===========  ============================================================
+Pin            Direction    Function
+=============  ===========  ============================================================
+vdd, vss       supply       1.62 to 1.98 V, ground
+in             analog in    SiPM anode; the signal current flows into the pin
+ibias          bias in      10 uA reference current into the pin
+vth_t          analog in    timing threshold, set against the idle level of ``vt``
+vth_e          analog in    integrator baseline and energy threshold
+range          digital in   0: 0.16 to 16 pC, 1: 1.28 to 128 pC
+dac0 ... dac5  digital in   overvoltage trim code, dac5 the MSB
+t_out          digital out  timing edge, rising on the avalanche
+e_out          digital out  energy pulse, width proportional to charge
+=============  ===========  ============================================================
+
+3 Operating conditions
+======================
+
+The channel was judged under the conditions below. Every bench drives the
+pins through 1 kOhm and loads ``t_out`` and ``e_out`` with a minimum-size
+inverter and 20 fF of wire.
+
+==========================  ==============================================================
+Condition                   Value
+==========================  ==============================================================
+Supply                      1.62 to 1.98 V, 1.80 V typical
+Temperature                 -20 to 85 C, 27 C typical
+Bias current (ibias)        10 uA into the pin
+Timing threshold (vth_t)    the lowest level of ``vt`` after 80 fC (half a pixel), found
+                            by a run of each bench at its own corner
+Energy threshold (vth_e)    vdd - 0.3 V
+Range                       0 (low) or 1 (high), static during a pulse
+DAC code                    32 unless a bench sweeps it (0, 32 and 63, or all 64 codes)
+SiPM                        1000 pixels of 25 fF with 500 kOhm quench resistors (3 fF
+                            beside each), 500 Ohm avalanche resistance and a 5 pF grid,
+                            30 pF at the terminal, 160 fC a pixel
+Charge profile              fired at once in the low range, 0.5 ns rise and 40 ns decay
+                            (LYSO) in the high range
+==========================  ==============================================================
+
+The SiPM network follows KLAuS and STiC, section 1.2.7. Each figure of
+section 5 holds at every corner below, unless its row names fewer, and rows
+with mismatch samples are run at tt with fixed seeds.
+
+.. generated: corners
+
+.. end of generated: corners
+
+4 Usage conditions
+==================
+
+4.1 Power-up
+------------
+
+The power-up bench ramps the supply, the bias current and the thresholds from
+0 in 1 us and reports the time until both ranges give a settled channel. The
+table gives the figure.
+
+.. generated: powerup
+
+.. end of generated: powerup
+
+4.2 Range change and DAC code step
+----------------------------------
+
+No bench of the sign-off run measures how long ``e_out`` is wrong after a
+live change of the range pin or a step of the DAC code, so this datasheet
+gives no figure for it. The figures of section 5 hold for a channel that was
+powered up with its range and DAC code already set.
+
+5 Figures
+=========
+
+5.1 Specification and project rows
+----------------------------------
+
+The table lists every row of the specification's limits and the project's own
+rows, with the figure at tt and the worst figure over the corners or the
+mismatch samples. In the Source column, "extracted core" means that the bench
+ran the input stage and the timing discriminator from their extracted layout
+and every other block from its schematic, "extracted layout" that the block
+ran alone from its extraction, and "model against extracted core" that the
+figure sets the behavioural model against the channel at the same corner.
+The jitter rows are estimates from ``.noise`` at ``vt`` over the slope at the
+80 fC level.
+
+.. generated: figures
+
+.. end of generated: figures
+
+5.2 Transfers at tt
+-------------------
+
+The ToT and DAC transfers at tt are read from the waveform files that the tot
+and dac benches wrote, by the same measurements as the benches' own figures.
+
+.. generated: transfers
+
+.. end of generated: transfers
+
+5.3 Model against the channel
+-----------------------------
+
+The model bench runs the channel at each corner beside the behavioural model.
+The table gives both at tt.
+
+.. generated: model
+
+.. end of generated: model
+
+6 Plots
+=======
+
+Each plot below is drawn by ``make datasheet`` unless its text names another
+command, and names its run in its lower left corner.
+
+6.1 Input impedance
+-------------------
+
+``doc/datasheet_zin.png`` plots the magnitude of the input impedance from the
+AC run of the input blocks in the model bench at tt (code 32, extracted input
+stage, SiPM network attached).
+
+.. image:: datasheet_zin.png
+
+6.2 Timing edge delay
+---------------------
+
+``doc/datasheet_delay.png`` plots the time from the avalanche until ``vt``
+reaches the threshold of the 80 fC level, on the model at tt, with the delay
+of ``t_out`` from the model and from the channel at one and ten pixels.
+
+.. image:: datasheet_delay.png
+
+6.3 ToT against charge
+----------------------
+
+``doc/datasheet_tot.png`` plots the tot bench's seven charges in each range at
+tt (extracted core), with the fitted line and the residuals over the ToT at
+the largest charge. ``doc/model_tot_sweep.png``, drawn by ``make sweeps``,
+plots the model over 200 charges a range at every corner.
+
+.. image:: datasheet_tot.png
+
+.. image:: model_tot_sweep.png
+
+6.4 DAC transfer
+----------------
+
+``doc/datasheet_dac.png`` plots the input terminal voltage over the 64 DAC
+codes from the dac bench at tt (extracted core, no mismatch).
+
+.. image:: datasheet_dac.png
+
+6.5 Layout of the core
+----------------------
+
+The drawn blocks are plotted by ``make layout-png`` into
+``doc/input_stage_layout.png`` and ``doc/timing_disc_layout.png``.
+
+.. image:: input_stage_layout.png
+
+.. image:: timing_disc_layout.png
+
+6.6 Pulse-height spectrum
+-------------------------
+
+``doc/model_spectrum.png``, drawn by ``make sweeps``, plots a photopeak of
+20000 events through the high range of the behavioural model at tt, with each
+event's charge before and after the trip through ToT. The table gives its
+figures, read from ``doc/model_sweeps.rst``.
+
+.. generated: photopeak
+
+.. end of generated: photopeak
+
+.. image:: model_spectrum.png
