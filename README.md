@@ -79,6 +79,10 @@ figures are estimates from `.noise` at `vt` over the slope at the 80 fC
 level. The tables are generated from the run's
 `build/signoff/*/spec/values.csv` by `python3 -m meltot.report`.
 
+The datasheet, `doc/datasheet.rst`, lists every figure with its source and
+plots the channel's transfers, drawn by `make datasheet` from the last
+sign-off run and the output of `make sweeps`.
+
 | Row | Limit | tt | Worst (where) | View | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_typical | min 1 | 1 | 1 (tt) | extracted core | channel | met |
@@ -150,6 +154,7 @@ make sim        # one pixel and one 8 pC pulse at tt: prints the timing edge and
 make layout     # GDS of the drawn core under build/layout (never committed)
 make layout-png # the layout plots in doc/
 make sweeps     # the model's ToT over 200 charges a range and a photopeak, every corner, into doc/
+make datasheet  # doc/datasheet.rst's tables and plots from build/signoff and make sweeps
 make check      # unit tests, the layout, then signoff run on every configuration in signoff/
 ```
 
@@ -173,7 +178,7 @@ probe search (38 core-minutes) and the ToT bench (36) are its largest parts.
 | meltot/ | waveform measurements, the figures each bench prints after its run, the behavioural model (`model.py`), its bench and sweeps, the README table |
 | signoff/ | sign-off configurations (`meltot.toml` for the channel, `core.toml` for the drawn blocks), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the SiPM fixture; planted faults |
-| doc/ | design review table, design notes, the model's sweeps and their plots, layout plots; `attempts/` holds the records of the attempts at rows still missed |
+| doc/ | datasheet and its plots, design review table, design notes, the model's sweeps and their plots, layout plots; `attempts/` holds the records of the attempts at rows still missed |
 
 The layout plots are `doc/timing_disc_layout.png` and `doc/input_stage_layout.png`,
 drawn by `make layout-png` (`layout/draw_core.py --png`).
