@@ -149,7 +149,8 @@ def figure_rows(folders, runs):
     for name, folder in folders.items():
         for entry in report.figures(CONFIGS[name], folder / "values.csv"):
             if entry["worst"] is None:
-                rows.append([entry["name"], entry["limit"], "no value", "no value", "", runs[name], entry["status"]])
+                status = "not built" if entry["status"] == "not built" else "no value in the run"
+                rows.append([entry["name"], entry["limit"], "no value", "no value", "", runs[name], status])
                 continue
             typical = f"{entry['typical']:.4g}" if entry["typical"] is not None else "(samples)"
             rows.append([entry["name"], entry["limit"], typical, f"{entry['worst']:.4g} ({entry['where']})",
@@ -321,18 +322,18 @@ def build(signoff, sweeps_doc, doc, run, command):
         need(Path(sweeps_doc) / name)
 
     runs = {name: f"signoff/{name}.toml" for name in CONFIGS}
-    run_line = [f"The figures below come from {run}, of ``signoff/meltot.toml`` (folder ``{folders['meltot']}``) and",
-                f"``signoff/core.toml`` (folder ``{folders['core']}``), on {commit()}. The Run column names the",
-                "configuration whose run made each figure."]
-    note = f"{command}; {run}; {commit()}"
+    stamp = f"{run}, written at {commit()}"
+    run_line = [f"From {stamp}. The Run column names the configuration whose run made each figure, read from",
+                f"``{folders['meltot'] / 'values.csv'}`` and ``{folders['core'] / 'values.csv'}``."]
+    note = f"{command}; {stamp}"
     blocks = {
         "corners": corner_rows(),
-        "powerup": [f"From {run}, on {commit()}.", ""] + powerup_rows(folders),
+        "powerup": [f"From {stamp}.", ""] + powerup_rows(folders),
         "figures": run_line + [""] + figure_rows(folders, runs),
-        "transfers": [f"From the tot and dac benches at tt in {run}, on {commit()}; extracted core.", ""]
+        "transfers": [f"From the tot and dac benches at tt, {stamp}. Extracted core.", ""]
                      + transfer_rows(tot, dac),
-        "model": [f"From the model bench at tt in {run}, on {commit()}.", ""] + model_rows(record),
-        "photopeak": [f"From ``{sweeps['command']}`` on {sweeps['source']}, at tt; behavioural model.", ""]
+        "model": [f"From the model bench at tt, {stamp}.", ""] + model_rows(record),
+        "photopeak": [f"From ``{sweeps['command']}``, {sweeps['source']}, at tt. Behavioural model.", ""]
                      + photopeak_rows(sweeps),
     }
     plots(Path(doc), note, tot, dac, zin, delay, record)

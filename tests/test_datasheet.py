@@ -149,7 +149,7 @@ def test_figure_rows_worst_and_source(tmp_path, cases, values):
     assert row["dac_dnl"][4:9] == ["(samples)", "-0.1348", "(tt", "sample", "5)"]
     assert row["model_tot_8pc_low"][4:11] == ["0.29", "0.29", "(tt)", "model", "against", "extracted", "core"]
     assert row["disc_hysteresis"][6:13] == ["2.87", "2.437", "(ss_cold)", "extracted", "layout", "run", "B"]
-    assert row["jitter_160fc"][4:8] == ["no", "value", "no", "value"]
+    assert row["jitter_160fc"][4:12] == ["no", "value", "no", "value", "run", "A", "no", "value"]
     assert "0" not in row["jitter_160fc"]
 
 
