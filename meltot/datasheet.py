@@ -6,6 +6,7 @@ import json
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -218,9 +219,11 @@ def plots(doc, note, tot, dac, zin, delay, record):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    lines = textwrap.wrap(note, 140)
+
     def finish(figure, name):
-        figure.text(0.01, 0.005, note, fontsize=6)
-        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        figure.text(0.01, 0.005, "\n".join(lines), fontsize=6)
+        figure.tight_layout(rect=(0, 0.03 * len(lines), 1, 1))
         figure.savefig(doc / name, dpi=80)
         pyplot.close(figure)
 
@@ -323,17 +326,21 @@ def build(signoff, sweeps_doc, doc, run, command):
 
     runs = {name: f"signoff/{name}.toml" for name in CONFIGS}
     stamp = f"{run}, written at {commit()}"
-    run_line = [f"From {stamp}. The Run column names the configuration whose run made each figure, read from",
-                f"``{folders['meltot'] / 'values.csv'}`` and ``{folders['core'] / 'values.csv'}``."]
+    run_line = textwrap.wrap(f"From {stamp}. The Run column names the configuration whose run made each figure, "
+                             f"read from ``{folders['meltot'] / 'values.csv'}`` and ``{folders['core'] / 'values.csv'}``.", 78)
+
+    def said(text):
+        return textwrap.wrap(text, 78) + [""]
+
     note = f"{command}; {stamp}"
     blocks = {
         "corners": corner_rows(),
-        "powerup": [f"From {stamp}.", ""] + powerup_rows(folders),
+        "powerup": said(f"From {stamp}.") + powerup_rows(folders),
         "figures": run_line + [""] + figure_rows(folders, runs),
-        "transfers": [f"From the tot and dac benches at tt, {stamp}. Extracted core.", ""]
+        "transfers": said(f"From the tot and dac benches at tt, {stamp}. Extracted core.")
                      + transfer_rows(tot, dac),
-        "model": [f"From the model bench at tt, {stamp}.", ""] + model_rows(record),
-        "photopeak": [f"From ``{sweeps['command']}``, {sweeps['source']}, at tt. Behavioural model.", ""]
+        "model": said(f"From the model bench at tt, {stamp}.") + model_rows(record),
+        "photopeak": said(f"From ``{sweeps['command']}``, {sweeps['source']}, at tt. Behavioural model.")
                      + photopeak_rows(sweeps),
     }
     plots(Path(doc), note, tot, dac, zin, delay, record)
