@@ -100,9 +100,10 @@ with mismatch samples are run at tt with fixed seeds.
 4.1 Power-up
 ------------
 
-The power-up bench ramps the supply, the bias current and the thresholds from
-0 in 1 us and reports the time until both ranges give a settled channel. The
-table gives the figure.
+The power-up bench ramps the supply and the bias current from 0 in 1 us. The
+channel is up when the input terminal lies within 2 mV of its final value,
+both outputs are low and the integrator sits at its baseline, in both
+ranges. The table gives the time from the start of the ramp.
 
 .. generated: powerup
 

@@ -1192,3 +1192,17 @@ block, such as a missing return unit or a wrong copy ratio, reaches the block
 runs as well as the channel, so the model would follow it. The fault is
 therefore placed in the top cell. Its ``[[fault]]`` entry names
 ``model_tot_8pc_high``, the shorter of the bench's two ToT runs.
+
+7.5 High-range agreement after the bias source filter change
+------------------------------------------------------------
+
+``signoff sim`` of the model bench at tt on commit 6e248c7 read
+``tot_error_high_pct`` 5.31 %, against 0.91 % at commit 73a05b0 and the limit
+of 3 %. The model gives 0.646 us and the channel 0.682 us at 8 pC in the high
+range, while the low range still agrees to 0.33 % and Zin and the delays to
+0.4 % and 19 ps. The only cell change between the two commits is the input
+bias source's filter resistor (``xrfs``), cut from 100 to 10 kOhm so that the
+low range survives power-up (section 1.17). The fix is open: the model's high
+range must be refitted to the channel with the new filter, or the part of the
+channel's 8 pC pulse that the block runs miss must be found, before the model
+bench runs at every corner.
