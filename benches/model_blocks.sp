@@ -5,7 +5,7 @@
 .include pins.spice
 
 .param code=32 range_level=0 threshold=0 settled=1
-.param pull_current=0 step_current=0
+.param pull_current=0 step_current=0 vt_hold=0 hold_resistance=1e12
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -27,6 +27,13 @@ xeload  e_out vdd 0 meltot_output_load
 ipull   vint    0     pwl(0 0 5n 0 6n {pull_current} 205n {pull_current} 206n 0)
 istep   0       anode pwl(0 0 5n 0 6n {step_current} 605n {step_current} 606n 0)
 itest   0       anode dc 0 ac 1
+
+* The energy runs hold vt at its idle level through 1 Ohm. Each edge of the
+* step swings vt by some 150 mV, which kicks nb, and through the input bias
+* source's reference and its 0.7 MHz filter the 600 uA source then settles
+* with 0.3 us tails that the copy carries into the slope windows.
+vhold   vt_held 0     dc {vt_hold}
+rhold   vt      vt_held {hold_resistance}
 
 .control
 set wr_singlescale
@@ -53,6 +60,8 @@ end
 * stage 2: current out of vint, and vint's return after it
 if $stage = 2
   alterparam pull_current = $pull_current
+  alterparam vt_hold = $vt_hold
+  alterparam hold_resistance = 1
   reset
   save v(vint)
   tran 1n 1.02u 0 2n
@@ -62,6 +71,8 @@ end
 * stage 3: current step into the pin, until e_out falls
 if $stage = 3
   alterparam step_current = $step_current
+  alterparam vt_hold = $vt_hold
+  alterparam hold_resistance = 1
   reset
   save v(vint) v(e_out)
   stop when time > 700n when v(e_out) < $half

@@ -149,19 +149,22 @@ def comparator(runner, folder, channel, idle, threshold, supply):
     return dict(zip(TIMING_PIXELS, model_fit.comparator_delays(edges, TIMING_FIRES, supply)))
 
 
-def energy_blocks(runner, channel, return_current, supply):
+def energy_blocks(runner, channel, return_current, vt_idle, supply):
     """Each range's energy path from a current out of vint and a current step
     into the pin.
 
     vth_t is held at 0 V, so that t_out stays low: a step that holds vt near
     the threshold lets the discriminator chatter, which moves the mirror.
+    vt itself is held at its idle level, so that the step's edges do not kick
+    the bias lines.
     """
     for selected, step_current in STEP_CURRENT.items():
-        runner.run("model_blocks.sp", 2, threshold=0.0, range_level=selected, pull_current=PULL_CURRENT)
+        runner.run("model_blocks.sp", 2, threshold=0.0, range_level=selected, pull_current=PULL_CURRENT, vt_hold=vt_idle)
         pull = model_fit.ramp(runner.table(f"model_pull_{selected}.txt", ["time", "v(vint)"]),
                               FIRE, FIRE + PULL_LENGTH, 80e-9, (300e-9, 800e-9))
 
-        runner.run("model_blocks.sp", 3, threshold=0.0, range_level=selected, step_current=step_current, half=supply / 2)
+        runner.run("model_blocks.sp", 3, threshold=0.0, range_level=selected, step_current=step_current,
+                   vt_hold=vt_idle, half=supply / 2)
         table = runner.table(f"model_step_{selected}.txt", ["time", "v(vint)", "v(e_out)"])
         step = model_fit.ramp(table, FIRE, FIRE + STEP_LENGTH, 300e-9, (300e-9, 800e-9))
 
@@ -209,7 +212,7 @@ def run_bench(folder, header, netlist, supply):
     # block runs and the model
     channel, idle, threshold = input_blocks(runner, folder)
     channel.comparator = comparator(runner, folder, channel, idle["vt_idle"], threshold, supply)
-    energy_blocks(runner, channel, idle["return_current"], supply)
+    energy_blocks(runner, channel, idle["return_current"], idle["vt_idle"], supply)
     model_figures = {"level": channel.level(),
                      "delay": {pixels: channel.delay(pixels) for pixels in TIMING_PIXELS},
                      "tot": {selected: channel.tot(CHARGE, selected) for selected in channel.energy},
