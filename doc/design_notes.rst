@@ -807,6 +807,27 @@ With the 10 ps breakpoints of note 4.7 the same run took 5311 time points
 against 1094, and its delays after one and ten pixels differed by 0.7 and 5.7
 ps (tt, extracted core).
 
+4.18 Bias source tails in the model's energy runs
+-------------------------------------------------
+
+After the filter change of note 1.17 the model bench read
+``tot_error_high_pct`` 5.31 % at tt, against 0.91 % with 100 kOhm, and the fit
+of the high range moved from g 10.9 to 29.8 nS, I_dc from -9.7 to -4.9 nA and
+t0 from 104.9 to 64.8 ns while the channel's ToT moved by 0.5 % (``signoff
+sim`` of the model bench at tt on commit c8e0acb, and on a scratch copy with
+``xrfs`` at 100 kOhm, extracted core). The pin node was not the path: ``in``
+moved by 2 mV at most. Each edge of the 64 uA step swings ``vt`` by some
+146 mV, which kicks ``nb`` by 5 mV for about 30 ns. ``xmsn`` passes the kick to
+``pbsr`` (2.8 mV), and the 10 kOhm filter now lets 0.25 mV of it onto ``pbs``
+(0.024 mV with 100 kOhm), where it decays with 0.32 us. The high-range copy
+then drifted by 16 nA inside the step's slope window and carried a tail of
+10 nA, falling to 2.4 nA 0.6 us after the step, inside the return window (block deck of
+the model bench with probes added, tt, high range). The energy runs now hold
+``vt`` at its idle level through 1 Ohm. ``pbs`` then stays within 4 uV and
+the copy within 0.1 nA of flat, and the fit reads g 5.6 nS, I_dc -11.0 nA and
+t0 106.5 ns, and ``tot_error_high_pct`` 1.08 % at tt (``make sweeps`` at
+commit f426a39). Section 7.5 gives the part that is left.
+
 5 Layout
 ========
 
@@ -1009,7 +1030,7 @@ The block runs place the bias, the input bias, the input stage, the DAC and
 the SiPM through ``benches/front_end.spice``, with the energy path and both
 discriminators beside them, at DAC code 32. The table lists each parameter,
 the run that gives it, and its value at tt (low range / high range) in the run
-of ``make sweeps`` at commit 73a05b0, with the input stage and the timing
+of ``make sweeps`` at commit f426a39, with the input stage and the timing
 discriminator from their extracted layout.
 
 .. list-table::
@@ -1021,10 +1042,10 @@ discriminator from their extracted layout.
      - tt
    * - Zin(f), C_in
      - AC run from 100 kHz to 10 GHz, 20 points a decade, current into the pin
-     - 25.9 Ohm at 10 MHz, C_in 1.15 pF
+     - 25.7 Ohm at 10 MHz, C_in 1.15 pF
    * - R, f1, f2
      - the same run, vt per pin current over the mirror's share, fitted from 2 MHz to 1 GHz
-     - 2.20 kOhm, 202 MHz, 487 MHz
+     - 2.19 kOhm, 205 MHz, 481 MHz
    * - delay of ``t_out``
      - timing discriminator driven with the model's vt of one pixel and of ten, threshold at the model's 80 fC level
      - 3.21 ns, 1.66 ns
@@ -1032,26 +1053,28 @@ discriminator from their extracted layout.
      - operating point, current of the return units
      - 172.9 nA
    * - C, I - I_dc, g, k
-     - 4 uA out of ``vint`` for 200 ns, and in a second run 8 uA (low range) or 64 uA (high range) into the pin for 600 ns, ``vth_t`` at 0 V in both
-     - C 2.60 pF; I_dc -15.1 / -9.7 nA; g 3.1 / 10.9 nS; k 0.1043 / 0.01299
+     - 4 uA out of ``vint`` for 200 ns, and in a second run 8 uA (low range) or 64 uA (high range) into the pin for 600 ns, ``vth_t`` at 0 V and ``vt`` held at its idle level in both
+     - C 2.60 pF; I_dc -16.2 / -11.0 nA; g -0.9 / 5.6 nS; k 0.1045 / 0.01309
    * - t0
      - ToT of the pin step less the model's released time
-     - 105.2 / 104.9 ns
+     - 112.0 / 106.5 ns
 
-Across the five corners of that run k reads 0.1012 to 0.1065 in the low range
-and 0.01243 to 0.01346 in the high range, 14 to 21 % under the 1/8 and 1/64
-of the copies' widths, while their ratio stays between 7.90 and 8.14. I_dc
-differs between the ranges by 4 to 8 nA, which lowers the ratio of the ToT
-slopes to 7.74 to 7.99 in the model's sweeps.
+Across the five corners of that run k reads 0.1011 to 0.1066 in the low range
+and 0.01247 to 0.01356 in the high range, 13 to 20 % under the 1/8 and 1/64
+of the copies' widths, while their ratio stays between 7.86 and 8.11. I_dc
+differs between the ranges by 3 to 6 nA, which lowers the ratio of the ToT
+slopes to 7.68 to 7.96 in the model's sweeps. The low range's g reads
+-0.9 nS at tt and 0.1 nS at ff_cold; with C/g near 3 ms against a ToT of
+4.5 us it moves the ToT by less than 0.1 %.
 
 7.3 Agreement with the channel
 ------------------------------
 
 The first table gives the ToT of 8 pC in each range at every corner, from the
-same run. The model's figures come from the behavioural model, and the
-channel's from the channel simulated with the input stage and the timing
-discriminator from their extracted layout and the other blocks from their
-schematic. The last column is the bench's CPU time at that corner.
+same run of ``make sweeps`` at commit f426a39. The model's figures come from
+the behavioural model, and the channel's from the channel simulated with the
+input stage and the timing discriminator from their extracted layout and the
+other blocks from their schematic. The last column is the bench's CPU time at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -1066,45 +1089,45 @@ schematic. The last column is the bench's CPU time at that corner.
      - Error
      - Bench CPU
    * - tt
-     - 4.537
-     - 4.524
-     - 0.29 %
-     - 0.673
-     - 0.679
-     - 0.91 %
-     - 130 s
+     - 4.541
+     - 4.548
+     - 0.16 %
+     - 0.675
+     - 0.682
+     - 1.08 %
+     - 133 s
    * - ss_cold
-     - 5.935
-     - 5.966
-     - 0.53 %
-     - 0.861
-     - 0.862
-     - 0.04 %
-     - 162 s
+     - 5.932
+     - 5.974
+     - 0.71 %
+     - 0.856
+     - 0.864
+     - 1.01 %
+     - 149 s
    * - ss_hot
-     - 4.982
-     - 4.958
-     - 0.48 %
-     - 0.739
-     - 0.738
-     - 0.07 %
-     - 142 s
+     - 4.975
+     - 4.966
+     - 0.18 %
+     - 0.736
+     - 0.744
+     - 1.07 %
+     - 141 s
    * - ff_cold
-     - 4.052
      - 4.054
-     - 0.06 %
-     - 0.607
-     - 0.619
-     - 2.00 %
-     - 143 s
+     - 4.101
+     - 1.15 %
+     - 0.606
+     - 0.623
+     - 2.65 %
+     - 139 s
    * - ff_hot
-     - 3.475
-     - 3.469
-     - 0.15 %
+     - 3.474
+     - 3.473
+     - 0.01 %
      - 0.532
-     - 0.540
-     - 1.51 %
-     - 130 s
+     - 0.546
+     - 2.66 %
+     - 105 s
 
 The second table gives the input impedance at 10 MHz and the delay of
 ``t_out`` after one and ten pixels fired at once, each against the threshold
@@ -1122,40 +1145,40 @@ at its own 80 fC level.
      - Delay 10 px, model / channel
      - Error
    * - tt
-     - 25.86 / 25.76 Ohm
-     - 0.40 %
-     - 3.208 / 3.221 ns
+     - 25.67 / 25.57 Ohm
+     - 0.36 %
+     - 3.209 / 3.221 ns
      - 13 ps
-     - 1.662 / 1.653 ns
-     - 9 ps
+     - 1.662 / 1.643 ns
+     - 19 ps
    * - ss_cold
-     - 32.20 / 31.93 Ohm
-     - 0.83 %
-     - 3.256 / 3.188 ns
-     - 67 ps
-     - 1.729 / 1.709 ns
-     - 20 ps
+     - 31.55 / 31.31 Ohm
+     - 0.77 %
+     - 3.259 / 3.188 ns
+     - 71 ps
+     - 1.729 / 1.703 ns
+     - 26 ps
    * - ss_hot
-     - 38.00 / 37.88 Ohm
-     - 0.31 %
-     - 3.857 / 3.691 ns
-     - 166 ps
-     - 1.901 / 1.853 ns
-     - 48 ps
+     - 37.53 / 37.42 Ohm
+     - 0.27 %
+     - 3.859 / 3.691 ns
+     - 168 ps
+     - 1.901 / 1.830 ns
+     - 72 ps
    * - ff_cold
-     - 21.32 / 21.17 Ohm
-     - 0.67 %
-     - 2.732 / 2.851 ns
+     - 21.13 / 21.00 Ohm
+     - 0.62 %
+     - 2.733 / 2.851 ns
      - 118 ps
      - 1.428 / 1.431 ns
      - 3 ps
    * - ff_hot
-     - 24.55 / 24.51 Ohm
-     - 0.17 %
+     - 24.48 / 24.46 Ohm
+     - 0.07 %
      - 3.232 / 3.299 ns
      - 66 ps
-     - 1.622 / 1.625 ns
-     - 3 ps
+     - 1.622 / 1.615 ns
+     - 6 ps
 
 The two ToT rows are the specification's (3 %). The other three rows are the
 project's own, with these limits:
@@ -1165,15 +1188,16 @@ project's own, with these limits:
   closely as the specification asks of the ToT. The run reads 0.8 % at most.
 * ``model_delay_1px``, at most 250 ps: the model's delays serve to plan the
   walk correction. From one pixel to ten the channel's delay falls by 1.42 to
-  1.84 ns over the corners, and 250 ps keeps the model within a sixth of that
+  1.86 ns over the corners, and 250 ps keeps the model within a sixth of that
   where the comparator's overdrive is smallest and its delay steepest. The
-  worst is 166 ps at ss_hot, where the model's 80 fC level is 3 % above the
+  worst is 168 ps at ss_hot, where the model's 80 fC level is 3 % above the
   channel's.
 * ``model_delay_10px``, at most 100 ps, the jitter limit at one pixel. The
-  worst is 48 ps at ss_hot.
+  worst is 72 ps at ss_hot, against 48 ps at commit 73a05b0, before the
+  filter change of note 1.17.
 
-The bench takes 130 to 162 CPU-seconds a corner in this run, and took 108 to
-167 s in three earlier runs of the same decks. The channel's 8 pC run in the low
+The bench takes 105 to 149 CPU-seconds a corner in this run, and took 108 to
+167 s in earlier runs. The channel's 8 pC run in the low
 range and the two operating points from scratch are its largest parts.
 
 7.4 Planted fault
@@ -1184,25 +1208,56 @@ input to ``t_out`` in the top cell. The clamp's loop-zero capacitor is then
 let go only while ``t_out`` is high, so it drains through most of each pulse
 and the clamp takes hold late. The block runs place the energy path on the
 right net, so the model does not move while the channel's ToT grows. The model
-bench on a scratch copy with the patch (``signoff sim`` of the model bench)
-read ``tot_error_high_pct`` 20.5 % and ``tot_error_low_pct`` 4.4 % at tt at
-commit 73a05b0, and 18.2 % and 4.8 % at ss_hot and 21.2 % and 4.4 % at ff_cold
-at commit dfbfe4b, whose model had a shorter energy grid. A slip inside a
+bench on a scratch copy of commit f426a39 with the patch (``signoff sim`` of
+the model bench) read ``tot_error_high_pct`` 20.3 % and ``tot_error_low_pct``
+5.5 % at tt, and 19.3 % and 4.1 % at ff_hot. A slip inside a
 block, such as a missing return unit or a wrong copy ratio, reaches the block
 runs as well as the channel, so the model would follow it. The fault is
 therefore placed in the top cell. Its ``[[fault]]`` entry names
 ``model_tot_8pc_high``, the shorter of the bench's two ToT runs.
 
-7.5 High-range agreement after the bias source filter change
-------------------------------------------------------------
+7.5 Timing edges in the channel's high-range ToT
+------------------------------------------------
 
-``signoff sim`` of the model bench at tt on commit 6e248c7 read
-``tot_error_high_pct`` 5.31 %, against 0.91 % at commit 73a05b0 and the limit
-of 3 %. The model gives 0.646 us and the channel 0.682 us at 8 pC in the high
-range, while the low range still agrees to 0.33 % and Zin and the delays to
-0.4 % and 19 ps. The only cell change between the two commits is the input
-bias source's filter resistor (``xrfs``), cut from 100 to 10 kOhm so that the
-low range survives power-up (section 1.17). The fix is open: the model's high
-range must be refitted to the channel with the new filter, or the part of the
-channel's 8 pC pulse that the block runs miss must be found, before the model
-bench runs at every corner.
+With the fix of note 4.18 the high range agrees within the limit at every
+corner, but the model is short at each of them, and the ff corners read 2.65
+and 2.66 % against 2.00 and 1.51 % before the filter change of note 1.17. The
+part that the model lacks is the timing discriminator's own firing. The
+table gives the channel's ToT of 8 pC in the high range from the model
+bench's channel deck on commit f426a39 (extracted core). The firing row and
+the model row are the model bench's own figures (``signoff sim`` at tt,
+``make sweeps`` at ff_hot), and the other row is the same deck run again
+with ``vth_t`` at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Channel run
+     - tt, 10 kOhm
+     - tt, 100 kOhm
+     - ff_hot, 10 kOhm
+   * - ``t_out`` firing, threshold at the 80 fC level
+     - 0.6825 us
+     - 0.6792 us
+     - 0.5461 us
+   * - ``vth_t`` at 0 V, ``t_out`` low
+     - 0.6732 us
+     - 0.6752 us
+     - 0.5311 us
+   * - model
+     - 0.6751 us
+     - 0.6731 us
+     - 0.5315 us
+
+The firing lengthens the ToT by 1.4 % at tt and 2.8 % at ff_hot, against
+0.6 % at tt with the filter at 100 kOhm (a scratch copy with ``xrfs`` at
+l=96, whose model was fitted with ``vt`` free). The edges of
+``t_out`` most likely reach the bias source through ``nb`` as those of ``vt``
+do in note 4.18; this was not probed. The model's energy runs keep ``t_out``
+low (note 4.14), so it agrees with the channel without firing to 0.3 % at tt
+and 0.1 % at ff_hot. A linear term for ``vt``'s coupling to the mirror, taken
+from AC runs of the input blocks with ``vt`` free and held, moved the model's
+8 pC ToT by 0.07 % at tt (commit f426a39 with the term added) and was not
+kept. A model term for the copy's tail after each ``t_out`` edge is not
+built; until it is, the ff corners keep 0.34 % of margin.
