@@ -821,8 +821,8 @@ moved by 2 mV at most. Each edge of the 64 uA step swings ``vt`` by some
 ``pbsr`` (2.8 mV), and the 10 kOhm filter now lets 0.25 mV of it onto ``pbs``
 (0.024 mV with 100 kOhm), where it decays with 0.32 us. The high-range copy
 then drifted by 16 nA inside the step's slope window and carried a tail of
-10 nA, falling to 2.4 nA 0.6 us after the step, inside the return window (block deck of
-the model bench with probes added, tt, high range). The energy runs now hold
+10 nA, falling to 2.4 nA 0.6 us after the step, inside the return window
+(block deck of the model bench with probes added, tt, high range). The energy runs now hold
 ``vt`` at its idle level through 1 Ohm. ``pbs`` then stays within 4 uV and
 the copy within 0.1 nA of flat, and the fit reads g 5.6 nS, I_dc -11.0 nA and
 t0 106.5 ns, and ``tot_error_high_pct`` 1.08 % at tt (``make sweeps`` at
@@ -1250,14 +1250,17 @@ with ``vth_t`` at 0 V.
      - 0.6731 us
      - 0.5315 us
 
-The firing lengthens the ToT by 1.4 % at tt and 2.8 % at ff_hot, against
-0.6 % at tt with the filter at 100 kOhm (a scratch copy with ``xrfs`` at
-l=96, whose model was fitted with ``vt`` free). The edges of
-``t_out`` most likely reach the bias source through ``nb`` as those of ``vt``
-do in note 4.18; this was not probed. The model's energy runs keep ``t_out``
-low (note 4.14), so it agrees with the channel without firing to 0.3 % at tt
-and 0.1 % at ff_hot. A linear term for ``vt``'s coupling to the mirror, taken
-from AC runs of the input blocks with ``vt`` free and held, moved the model's
-8 pC ToT by 0.07 % at tt (commit f426a39 with the term added) and was not
-kept. A model term for the copy's tail after each ``t_out`` edge is not
-built; until it is, the ff corners keep 0.34 % of margin.
+The firing lengthens the ToT by 1.4 % at tt and 2.8 % at ff_hot, against 0.6 %
+at tt with the filter at 100 kOhm (a scratch copy with ``xrfs`` at l=96, whose
+model was fitted with ``vt`` free). The model's energy runs keep ``t_out`` low
+(note 4.14), and in the high range the model agrees with the channel without
+firing to 0.3 % at tt and 0.1 % at ff_hot. The edges of ``t_out`` may reach
+the bias source through ``nb`` as those of ``vt`` do in note 4.18, but this
+was not probed. In the low range the firing adds 30 ns at tt (4.5479 against
+4.5179 us, the same runs), not the 74 ns that a tail of the bias source alone
+would give through the eightfold copy, and the model's 4.541 us lies between
+the two. A linear term for ``vt``'s coupling to the mirror, taken from AC runs
+of the input blocks with ``vt`` free and held, moved the model's 8 pC ToT by
+0.07 % at tt (commit f426a39 with the term added) and was not kept. No model
+term for the firing is built, and until one is, the ff corners keep 0.34 % of
+margin in the high range.
