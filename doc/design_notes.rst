@@ -247,7 +247,7 @@ one sigma high would reach the bias source's limit. Only tt is run with
 mismatch.
 
 1.17 Bias source slow after power-up
------------------------------------
+------------------------------------
 
 The filter of the bias source's gate line ``pbs`` (100 kOhm into 1.8 pF and
 the source's own 20 pF of gate) set a time constant of 2.2 us, so the 600 uA
@@ -461,7 +461,7 @@ each release and moved the nulling by about I/2, and a fast approach from
 ss_hot and tt, which latched the clamp for some 30 us. It was not kept.
 
 3.19 Release detector loading dsense
------------------------------------
+------------------------------------
 
 A release detector of 4.2 um slowed ``dsense`` so that one mismatch sample of
 the energy bench at tt gave no energy pulse for one pixel. The detector is
@@ -514,7 +514,7 @@ largest low-range charge reaches the same edge. The ToT INL at ss_hot reads
 0.31 % (tot bench). The row stands in ``signoff/pending``.
 
 3.21 Power-up gear for the baseline holder
------------------------------------------
+------------------------------------------
 
 In the high range the holder brings ``hold`` about 1 V down from vdd after
 power-up, and its last per cent settled with a time constant of 2 to 3 us, so
