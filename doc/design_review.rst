@@ -273,3 +273,44 @@ and the jitter estimate (42 to 80 ps). Its findings are below.
      - None. No row of the specification covers pile-up, and a slower
        holder would lengthen power-up, which has its own row.
      - none
+
+5 Review of the corners and core
+================================
+
+The channel with its drawn core was reviewed after it landed: the netlists
+were read, the power-up, pile-up and input impedance runs were plotted, and
+the continuous-integration run was repeated on a clean clone. The findings
+on the energy path are below; each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The low range was dead after power-up. In the powerup bench at tt
+       with the range pin low, the clamp released about 5 us after the
+       supply ramp with no charge, ``vint`` fell to 0.09 V and ``e_out``
+       stayed high through the 40 us idle run. The bench ran the high range
+       alone, where it read 16.25 us.
+     - high
+     - The bias source's gate filter settled with a 2.2 us time constant,
+       so the low-range copy was still rising when the holder reached it;
+       the filter is now 10 kOhm and the mirror settles within 2 us (design
+       notes 1.17 and 3.22). The powerup bench judges both ranges and prints
+       the later settling time (design notes 4.11).
+     - ``powerup`` at every corner, both ranges
+   * - G2
+     - The range ratio failed under mismatch. The 1/64 copy is one device
+       of 3.75 x 0.5 um, and the DC ratio of the two copies over 20
+       fixed-seed samples at tt ran from 6.94 to 8.97 (sigma 0.57). The
+       nominal slope ratio is 7.68 at tt and 7.49 at ff_hot.
+     - high
+     - Open. A range step made in a second mirror away from ``mg``, whose
+       eight large units set the 8:1 ratio, is being designed; it changes
+       the energy path's architecture and gets its own review first.
+     - none yet
