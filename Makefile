@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS       := signoff/core.toml signoff/meltot.toml
 BUILD         := build
 
-.PHONY: all sim test layout layout-png signoff check clean
+.PHONY: all sim live test layout layout-png signoff check clean
 
 all: check
 
@@ -17,6 +17,12 @@ sim:
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/sim/.spiceinit
 	cd $(BUILD)/sim && ngspice -b -D first_pixels=1 ../../benches/channel.sp > sim.log 2>&1 || (tail -20 sim.log; exit 1)
 	SIGNOFF_DIR=$(BUILD)/sim $(PYTHON) -m meltot.post sim
+
+# e_out after a live range change or DAC code step, outside the sign-off
+live:
+	mkdir -p $(BUILD)/live
+	printf 'include = "signoff/meltot.toml"\n\n[[bench]]\nname    = "live"\ndeck    = "benches/live.sp"\npost    = "python3 -m meltot.post live"\nminutes = 120\n' > $(BUILD)/live/live.toml
+	signoff sim $(BUILD)/live/live.toml live --corner tt,ss_cold --at live_case=1,2,3,4,5,6 -j 2 --out $(BUILD)/live/run
 
 test:
 	$(PYTHON) -m pytest -q tests

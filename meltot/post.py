@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from meltot import MeasurementError
-from meltot import edges, linearity, loop, noise, waveform
+from meltot import edges, linearity, loop, noise, recovery, waveform
 
 PIXEL_FC = 160.0
 
@@ -290,6 +290,47 @@ def energy():
 
 
 # ------------------------------------------------------------------------------
+# Live pin change
+# ------------------------------------------------------------------------------
+
+def settled_tot(table):
+    """Mean ToT of the reference run's charges after the first, and their spread."""
+    found = edges.pulses(table["time"], table["v(e_out)"], supply() / 2)
+    widths = []
+    for start, stop in windows(table)[1:]:
+        inside = [pulse for pulse in found if pulse.rise is not None and start <= pulse.rise < stop]
+        if len(inside) != 1 or not inside[0].finished:
+            raise MeasurementError(f"{table.path}: the charge at {start:g} s gave {len(inside)} energy pulses, not one finished pulse")
+        widths.append(inside[0].fall - inside[0].rise)
+    if len(widths) < 2:
+        raise MeasurementError(f"{table.path}: {len(widths)} settled pulses, at least 2 needed")
+    widths = np.array(widths)
+    return widths.mean(), (widths.max() - widths.min()) / widths.mean()
+
+
+def live():
+    reference = read("live_reference.txt", ["time", "v(e_out)", "v(mark)"])
+    table = read("live_change.txt", ["time", "v(e_out)", "v(mark)", "v(moved)"])
+    settled, spread = settled_tot(reference)
+    moves = edges.crossings(table["time"], table["v(moved)"], 0.5, "rise")
+    if moves.size != 1:
+        raise MeasurementError(f"{table.path}: {moves.size} pin changes, not one")
+
+    found = edges.pulses(table["time"], table["v(e_out)"], supply() / 2)
+    slots = recovery.judge_change(found, pulse_starts(table), table["time"][-1], moves[0], settled)
+    for slot in slots:
+        if slot.kind != "right":
+            width = f", {slot.width * 1e9:.1f} ns" if slot.width is not None else ""
+            end = f"{(slot.end - moves[0]) * 1e6:.2f} us" if slot.end is not None else "never"
+            print(f"{(slot.start - moves[0]) * 1e6:7.2f} us after the change: {slot.kind}{width}, ends {end} after it")
+
+    say("settled_tot_ns", settled * 1e9)
+    say("settled_spread_pct", spread * 100)
+    say("wrong_charges", sum(slot.kind != "right" for slot in slots[1:]))
+    say("blind_us", recovery.blind_time(slots, moves[0]) * 1e6)
+
+
+# ------------------------------------------------------------------------------
 # DAC
 # ------------------------------------------------------------------------------
 
@@ -405,7 +446,7 @@ def vint_conductance():
 BENCHES = {
     "channel": channel, "sim": sim, "discrimination": discrimination, "jitter": jitter,
     "stability": stability, "powerup": powerup, "tot": tot, "dac": dac, "loops": loops, "energy": energy,
-    "cascode": cascode, "vint": vint_conductance,
+    "cascode": cascode, "vint": vint_conductance, "live": live,
 }
 
 

@@ -342,3 +342,59 @@ def test_energy_decision_clean(folder, capsys):
 def test_energy_decision_refuses_idle_pulse_or_missing_pulse(folder, capsys, low, high):
     energy_files(folder, low, high)
     assert figures(capsys, "energy")["decides"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Live pin change
+# ------------------------------------------------------------------------------
+
+LIVE_STARTS = [(2 + 4 * index) * 1e-6 for index in range(12)]
+
+
+def live_files(folder, settled, stuck=None, moved=True):
+    time = np.linspace(0, 19e-6, 38001)
+    starts = LIVE_STARTS[:5]
+    write(folder, "live_reference.txt", {"time": time, "v(e_out)": logic(time, [(start + 20e-9, start + 20e-9 + settled) for start in starts]),
+                                         "v(mark)": marker(time, starts)})
+
+    time = np.linspace(0, 50e-6, 100001)
+    intervals = [(start + 20e-9, start + 20e-9 + 130e-9) for start in LIVE_STARTS]
+    if stuck:
+        intervals = [interval for interval in intervals if not stuck[0] < interval[0] < stuck[1]] + [stuck]
+    columns = {"time": time, "v(e_out)": logic(time, intervals), "v(mark)": marker(time, LIVE_STARTS)}
+    if moved:
+        columns["v(moved)"] = np.where(time < 16e-6, 0.0, 1.0)
+    write(folder, "live_change.txt", columns)
+
+
+def test_live_clean(folder, capsys):
+    live_files(folder, 130e-9)
+    found = figures(capsys, "live")
+    assert found["settled_tot_ns"] == pytest.approx(130, rel=1e-3)
+    assert found["blind_us"] == 0
+    assert found["wrong_charges"] == 0
+
+
+def test_live_stuck_high(folder, capsys):
+    live_files(folder, 130e-9, stuck=(16.2e-6, 27.5e-6))
+    found = figures(capsys, "live")
+    assert found["blind_us"] == pytest.approx(11.5, abs=2e-3)
+    assert found["wrong_charges"] == 3
+
+
+@pytest.mark.parametrize("settled", [65e-9, 260e-9])
+def test_live_judges_against_the_reference(folder, capsys, settled):
+    live_files(folder, settled)
+    assert post.main(["live"]) == 1
+    assert "wrong_charges = 8" in capsys.readouterr().out
+
+
+def test_live_refuses_missing_change(folder):
+    live_files(folder, 130e-9, moved=False)
+    assert post.main(["live"]) == 1
+
+
+def test_live_refuses_missing_reference(folder):
+    live_files(folder, 130e-9)
+    (folder / "live_reference.txt").unlink()
+    assert post.main(["live"]) == 1

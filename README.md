@@ -147,6 +147,7 @@ Until then a run ends in SIGNOFF OPEN, and every open item stands in
 
 ```
 make sim        # one pixel and one 8 pC pulse at tt: prints the timing edge and ToT
+make live       # blind time of e_out after live range and DAC changes, tt and ss_cold (outside CI)
 make layout     # GDS of the drawn core under build/layout (never committed)
 make layout-png # the layout plots in doc/
 make check      # unit tests, the layout, then signoff run on every configuration in signoff/
