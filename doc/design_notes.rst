@@ -8,8 +8,8 @@ models, on the design as it stood when the note was written: block decks run
 while designing (at tt, 1.8 V and 27 C, unless the note names a corner), or
 the project's benches run by ``signoff sim`` or ``signoff run`` where the note
 names a bench. Figures are from the schematic, except where a note says that
-they come from the extracted layout (sections 4.7, 5 and 6, and the README's
-results).
+they come from the extracted layout (sections 3.23, 4.7, 5 and 6, and the
+README's results).
 
 1 Input stage
 =============
@@ -584,6 +584,153 @@ ss_hot (``signoff sim`` of the powerup bench, schematic energy path and
 extracted core). The small ``xmxs`` of note 3.11 and the gear's slew aid,
 which both keep the holder from arriving before the copy has settled, were
 kept; whether they can go now was not tried.
+
+3.23 Live range change and DAC step
+-----------------------------------
+
+The range pin and the DAC code can be changed while the channel runs. Each
+change moves the idle current of the energy copy (eightfold with the range),
+and ``e_out`` is wrong until the baseline holder has nulled the new current.
+The live bench (``benches/live.sp``, ``make live``) measures how long. From
+the operating point it fires one pixel at once in range 0, or eight LYSO
+pixels in range 1, every 4 us. It changes the pins 2 us after the fourth
+charge, through 1 kOhm with a 1 ns edge, and fires on for 124 us, or for
+748 us from range 1 to range 0 (664 us in the run at tt). A charge is right
+when it gives exactly one ``e_out`` pulse whose ToT lies within 2 % of the
+settled ToT of the same charge in the new state, which the deck first measures
+from that state's operating point. The blind time runs from the change to the
+end of the last wrong pulse, and three right charges must follow it.
+
+The table below gives the blind time of each case and what ``e_out`` does in
+it. The figures come from ``signoff sim`` of the live bench at commit 5d64466
+in a scratch configuration that includes ``signoff/meltot.toml``
+(``--corner tt`` or ``ss_cold``, ``--at live_case=1`` to ``6``), on the
+extracted input stage and timing discriminator and the schematic energy path.
+A missing charge is one that gave no pulse, and a short or long pulse is one
+whose ToT is more than 2 % off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 14 48
+
+   * - Change
+     - Corner
+     - Blind time
+     - ``e_out`` in that time
+   * - range 0 to 1, code 32
+     - tt
+     - 18.2 us
+     - 3 missing, then 2 short (125 and 175 ns against 182 ns)
+   * - range 0 to 1, code 32
+     - ss_cold
+     - 26.3 us
+     - 4 missing, then 3 short
+   * - range 1 to 0, code 32
+     - tt
+     - 554 us
+     - high from the change to 550 us, then 1 short
+   * - range 1 to 0, code 32
+     - ss_cold
+     - over 748 us
+     - high to the end of the run
+   * - code 0 to 63, range 0
+     - tt
+     - 6.2 us
+     - 2 short
+   * - code 0 to 63, range 0
+     - ss_cold
+     - 10.2 us
+     - 1 missing, then 2 short
+   * - code 63 to 0, range 0
+     - tt
+     - 70.2 us
+     - high to 66 us, then 1 missing and 1 short
+   * - code 63 to 0, range 0
+     - ss_cold
+     - 106 us
+     - high to 101 us, then 1 missing and 1 short
+   * - code 0 to 63, range 1
+     - tt
+     - 6.2 us
+     - 2 short
+   * - code 0 to 63, range 1
+     - ss_cold
+     - 10.3 us
+     - 1 missing, then 2 short
+   * - code 63 to 0, range 1
+     - tt
+     - 54.2 us
+     - high to 48 us, then 1 missing and 1 short
+   * - code 63 to 0, range 1
+     - ss_cold
+     - 66.3 us
+     - high to 56 us, then 1 missing and 2 short
+
+A change that lowers the copy current (range 0 to 1, code 0 to 63) leaves the
+nulling source above the copy. ``vint`` rises above the baseline, so the first
+charges do not release the clamp, and the excess path of ``xmxs`` brings
+``hold`` down (from 1.2 to 0.52 V at tt for the range) in some 10 us. The
+pulses that follow are short until the clamp current has settled.
+
+A change that raises the copy current (range 1 to 0, code 63 to 0) releases
+the clamp for good. ``vint`` falls to the floor, ``e_out`` stays high, and the
+release cuts both the holder's sense and its reference, so only the watchdog
+moves ``hold``. It acts some 37 us after the release at tt and at ss_cold, not
+after the 20 us in which ``wd`` reaches the threshold of ``xmwn``, because
+``xmwk``, whose gate is ``wd`` itself, keeps taking the unit's current until
+``wd`` has risen further (to about 1.1 V at tt and 0.75 V at ss_cold). It then
+raises ``hold`` at I/8 into 16 pF, 1.3 mV/us at tt and 0.88 mV/us at ss_cold.
+A DAC step needs ``hold`` to move 30 mV (range 0) or 6 mV (range 1) at tt, so
+its blind time is mostly the watchdog's delay. The range needs 0.68 V, which
+takes 520 us at tt. At ss_cold ``hold`` was still 35 mV short of its level at
+the end of the run, which puts the recovery near 800 us.
+
+A trial copy of the energy path under ``build/`` shortens the released case
+with two changes in the watchdog. ``xmwu`` becomes a single W = 24, L = 1 um
+device (about 0.8 uA at tt in place of I/8, with ``xmwhc`` widened to
+W = 24 um to carry it), and ``xmwk`` is gated from a minimum inverter on
+``wdb`` instead of from ``wd``, so the watchdog acts when ``wd`` crosses the
+threshold of ``xmwn``. The table below gives the blind times of the same deck
+with the trial cell, run by ngspice on the flattened decks that
+``signoff sim`` wrote, with only the energy path swapped. The settled ToTs in
+the new state are unchanged to 0.01 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 16 16 30
+
+   * - Change
+     - Corner
+     - As drawn
+     - Trial
+     - Trial ``e_out``
+   * - range 1 to 0, code 32
+     - tt
+     - 554 us
+     - 42.2 us
+     - high to 32 us, 1 missing, 2 short
+   * - range 1 to 0, code 32
+     - ss_cold
+     - over 748 us
+     - 62.2 us
+     - high to 52 us, 2 missing, 1 short
+   * - code 63 to 0, range 0
+     - ss_cold
+     - 106 us
+     - 46.3 us
+     - high to 33 us, 2 missing, 2 short
+
+With the wider source alone, the range change at tt took 58.2 us, because the
+watchdog still waited for ``wd`` to reach 0.8 V. In the trial the watchdog
+acts 17.5 us after the release at tt and 29 us at ss_cold, then ``hold`` rises
+at 53 mV/us (tt) and 34 mV/us (ss_cold) and overshoots its level by some
+0.1 V, which costs one or two missing and short pulses while the excess path
+brings it back. The trial leaves the range change from 1 to 0 above 50 us at
+ss_cold, where the watchdog's delay alone is 29 us. That delay has to stay
+longer than the longest ToT, so the tot bench must show at every corner that
+its largest charge does not trip the earlier watchdog before the change is
+made in ``cells/``. Until then a range change from 1 to 0 and a downward DAC
+step blind the channel for the times of the first table.
 
 4 Benches and measurement
 =========================
