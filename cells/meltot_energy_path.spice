@@ -193,10 +193,11 @@ xmein    eoutb  e_out  vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.1
 * Watchdog
 * ------------------------------------------------------------------------------
 * A fast rise of the copy current by more than I/2 releases the clamp, and
-* the trickle alone would take milliseconds to recover. After about 20 us
-* with the clamp released, wd crosses threshold and a second reference unit
-* raises hold at I/8. At DC the watchdog has always fired, so a released
-* clamp meets the full reference there.
+* the trickle alone would take milliseconds to recover. After about 37 us
+* with the clamp released (tt and ss_cold), wd has risen far enough that
+* xmwk, gated by wd itself, lets the second reference unit raise hold at
+* I/8. At DC the watchdog has always fired, so a released clamp meets the
+* full reference there.
 xmwc     wd     pw     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt    w=1.5    l=4           ad=0.435  as=0.435  pd=3.58    ps=3.58    $ one return unit, 21 nA
 xcwd     wd     vss                sky130_fd_pr__cap_mim_m3_1     w=20     l=20                                                    $ 0.8 pF
 xmwr     wd     dsense vss    vss  sky130_fd_pr__nfet_01v8        w=0.42   l=0.15        ad=0.122  as=0.122  pd=1.42    ps=1.42    $ reset while the clamp holds
