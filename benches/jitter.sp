@@ -9,7 +9,7 @@
 .param level_run=1
 
 * 80 fC for the level, then 160 fC and 320 fC for the slope at it
-xlevel  cathode fired meltot_fire_once n={0.5*level_run}   t0=0.2u
+xlevel  cathode fired meltot_fire_once n={0.5*level_run}   t0=2u
 xone    cathode fired meltot_fire_once n={1*(1-level_run)} t0=2u
 xtwo    cathode fired meltot_fire_once n={2*(1-level_run)} t0=4u
 * marker for the post-processing, through 0.5 V at each avalanche
@@ -30,9 +30,9 @@ set wr_singlescale
 set wr_vecnames
 
 * level of 80 fC
-tran 0.05n 0.45u 0 1n
+tran 0.05n 2.5u 0 1n
 wrdata jitter_level.txt v(xchan.vt) v(mark)
-meas tran vt_level min v(xchan.vt) from=0.2u to=0.4u
+meas tran vt_level min v(xchan.vt) from=2u to=2.2u
 alterparam threshold = $&vt_level
 alterparam level_run = 0
 reset

@@ -881,9 +881,12 @@ alone before (``signoff sim`` of the powerup bench at tt on both commits).
 
 Ten benches measure the 80 fC level of ``vt`` with a half pixel before their
 main runs, and each fired it 2 us into a run with a 1 ns largest step. The
-runs start from the operating point, so the half pixel is now fired at
-0.2 us and the run ends at 0.45 us, which saves some 2000 time points in
-each of about 80 runs. The discrimination bench at tt reads the same idle
+runs start from the operating point, so in nine of them the half pixel is
+now fired at 0.2 us and the run ends at 0.45 us, which saves some 2000 time
+points in each of about 70 runs. The jitter bench fired it at 0.2 us too in
+run R8 of the README and gave no value at any corner, because its
+post-processing finds the half pixel by the marker at 2 us; it is back at
+2 us. The discrimination bench at tt reads the same idle
 ``vt`` (0.92076 V) as before and a level of 15.70 mV against 14.64 mV. The
 difference is the step pattern, not the circuit: the marker and the unused
 one-pixel source planted breakpoints at 2 us, beside the half pixel, and the

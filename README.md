@@ -68,15 +68,22 @@ The pins are listed in the table below, in the order of the top cell
 
 The first table gives each row of the specification's limits and then the
 project's own rows, with the figure at tt and the worst figure over the five
-corners (or the mismatch samples). Every figure comes from run R5, the
-`.ci/run` of commit 80915c2 on a clean clone with an empty HOME, simulated
-with ngspice on the sky130A models. It took 34 minutes 7 seconds on 8 cores
-alone on the machine. In the view column, "extracted core" means that
+corners (or the mismatch samples). The figures come from run R8, the
+`.ci/run` of commit eab865d on a clean clone with an empty HOME, simulated
+with ngspice on the sky130A models. It took 62 min wall on 8 cores shared
+with other simulations (295 CPU-minutes of user time). Run R8 ended in
+SIGNOFF FAIL for `signoff/meltot.toml`: its jitter bench gave no value,
+because the bench's level run had been moved to 0.2 us while its
+post-processing still looked for the half pixel at 2 us. The jitter bench is
+back at 2 us, as in run R5 (design notes 4.12), and its two rows below come
+from `signoff sim signoff/meltot.toml jitter --samples 0` at each corner on
+the final commit instead. In the view column, "extracted core" means that
 the bench ran the input stage and the timing discriminator from their
 extracted layout (capacitance only) and the other blocks from their
-schematic, with the channel's estimated wire loads between them. The jitter
-figures are estimates from `.noise` at `vt` over the slope at the 80 fC
-level. The tables are generated from the run's
+schematic, with the channel's estimated wire loads between them. The model
+rows compare the behavioural model with the transistor channel at the same
+corner. The jitter figures are estimates from `.noise` at `vt` over the
+slope at the 80 fC level. The tables are generated from the run's
 `build/signoff/*/spec/values.csv` by `python3 -m meltot.report`.
 
 The datasheet, `doc/datasheet.rst`, lists every figure with its source and
@@ -87,28 +94,28 @@ sign-off run and the output of `make sweeps`.
 |---|---|---|---|---|---|---|
 | function_typical | min 1 | 1 | 1 (tt) | extracted core | channel | met |
 | function_corners | min 1 | 1 | 1 (tt) | extracted core | channel | met |
-| jitter_160fc | max 100 ps | 57.59 | 70.68 (ss_hot) | extracted core | jitter | met |
-| jitter_320fc | max 50 ps | 33.09 | 42.17 (ss_hot) | extracted core | jitter | met (stretch) |
+| jitter_160fc | max 100 ps | | | | jitter | not in the run's values (a run gave no value) |
+| jitter_320fc | max 50 ps | | | | jitter | not in the run's values (a run gave no value) |
 | fires_160fc | min 1 max 1 | 1 | 1 (tt) | extracted core | discrimination | met |
 | silent_40fc | max 0 | 0 | 0 (tt) | extracted core | discrimination | met |
 | discrimination_mismatch | min 1 |  | 1 (tt sample 1) | extracted core | discrimination | met |
-| zin_10meg | max 50 ohm | 35.02 | 46.76 (ss_hot) | extracted core | zin | met |
-| rgc_phase_margin | min 45 deg | 84.94 | 81.93 (ff_hot) | extracted core | stability | met |
-| powerup | max 20 us | 16.25 | 18.5 (ss_hot) | extracted core | powerup | met |
-| tot_inl_low | max 3 % | 0.4622 | 0.6802 (ff_hot) | extracted core | tot | met |
-| tot_inl_high | max 3 % | 0.3828 | 0.5516 (ff_hot) | extracted core | tot | met |
-| range_ratio | min 7.4 max 8.6 | 7.676 | 7.485 (ff_hot) | extracted core | tot | met |
+| zin_10meg | max 50 ohm | 34.77 | 46.17 (ss_hot) | extracted core | zin | met |
+| rgc_phase_margin | min 45 deg | 84.87 | 81.84 (ff_hot) | extracted core | stability | met |
+| powerup | max 20 us | 11 | 14.75 (ss_cold) | extracted core | powerup | met |
+| tot_inl_low | max 3 % | 0.3094 | 0.4886 (ff_cold) | extracted core | tot | met |
+| tot_inl_high | max 3 % | 0.352 | 0.444 (ff_hot) | extracted core | tot | met |
+| range_ratio | min 7.4 max 8.6 | 7.682 | 7.506 (ff_hot) | extracted core | tot | met |
 | dac_monotonic | min 1 |  | 1 (tt sample 1) | extracted core | dac | met |
 | dac_dnl | min -0.9 LSB |  | -0.1348 (tt sample 5) | extracted core | dac | met |
 | dac_span | min 0.5 V |  | 0.5536 (tt sample 11) | extracted core | dac | met |
 | power | max 6 mW | 4.092 | 4.092 (tt) | extracted core | power | met |
-| model_tot_8pc_low | max 3 % | | | | model | not built |
-| model_tot_8pc_high | max 3 % | | | | model | not built |
+| model_tot_8pc_low | max 3 % | 0.1601 | 1.153 (ff_cold) | extracted core | model | met |
+| model_tot_8pc_high | max 3 % | 1.084 | 2.665 (ff_hot) | extracted core | model | met |
 | holder_residual | max 7 nA | 1.634 | 2.725 (ff_hot) | extracted core | baseline | met |
 | energy_decision_mismatch | min 1 |  | 1 (tt sample 1) | extracted core | energy | met |
 | energy_decision | min 1 | 1 | 1 (tt) | extracted core | energy | met |
-| clamp_step_overshoot | max 20 % | 8.604 | 10.48 (ff_hot) | extracted core | loops | met |
-| holder_step_overshoot | max 20 % | 0 | 0.1512 (ff_cold) | extracted core | loops | met |
+| clamp_step_overshoot | max 20 % | 8.607 | 10.45 (ff_hot) | extracted core | loops | met |
+| holder_step_overshoot | max 20 % | 0 | 0 (tt) | extracted core | loops | met |
 | timing_holder_step_overshoot | max 20 % | 0 | 0 (tt) | extracted core | loops | met |
 | timing_idle_drift | max 12 mV | 7.332 | 7.332 (tt) | extracted core | threshold | met |
 | input_headroom_mismatch | min 0 mV |  | 241.6 (tt sample 5) | extracted core | zin | met |
@@ -116,13 +123,24 @@ sign-off run and the output of `make sweeps`.
 | energy_cascode_loop | min 45 deg | 72.7 | 71.48 (ss_cold) | extracted core | cascode | met |
 | vint_conductance | max 50 nS | | | | vint | not in the run's values (a run gave no value) |
 | input_headroom | min 0 mV | 282 | 20.01 (ss_hot) | extracted core | zin | met |
+| model_zin_10meg | max 3 % | 0.362 | 0.7694 (ss_cold) | extracted core | model | met |
+| model_delay_1px | max 250 ps | 12.86 | 167.7 (ss_hot) | extracted core | model | met |
+| model_delay_10px | max 100 ps | 18.94 | 71.73 (ss_hot) | extracted core | model | met |
+
+The jitter rows, from `signoff sim signoff/meltot.toml jitter --corner C
+--samples 0` of the final bench at each corner (extracted core):
+
+| Row | Limit | tt | Worst (where) | View | Bench | Status |
+|---|---|---|---|---|---|---|
+| jitter_160fc | max 100 ps | 59.98 | 73.38 (ss_hot) | extracted core | jitter | met |
+| jitter_320fc | max 50 ps | 34.48 | 43.80 (ss_hot) | extracted core | jitter | met (stretch) |
 
 The sign-off command leaves a row out of its values when one of its runs
-gives no value. In run R5 the vint bench read 24.5 nS at tt, 21.4 nS at
-ff_cold, 65.6 nS at ff_hot and 4151 nS at ss_cold, and gave no value at
-ss_hot (its logs under `build/signoff/meltot/spec/vint/`).
+gives no value. In run R8 the vint bench gave no value at ss_hot, where
+`vint` stops at 0.443 V (its logs under `build/signoff/meltot/spec/vint/`);
+the row stands in `signoff/pending` after three recorded attempts.
 
-The drawn blocks are signed off alone in `signoff/core.toml`, where run R5
+The drawn blocks are signed off alone in `signoff/core.toml`, where run R8
 found no DRC error (KLayout's deck and Magic), an LVS match for both cells,
 the rows below and the planted layout fault caught. It ended SIGNOFF PASS.
 
@@ -130,14 +148,14 @@ the rows below and the planted layout fault caught. It ended SIGNOFF PASS.
 |---|---|---|---|---|---|---|
 | disc_offset_3sigma | max 6 mV |  | 5.207 (tt, 3sigma of 30 samples) | extracted | trip | met |
 | disc_hysteresis | min 2 max 5 mV | 2.87 | 2.437 (ss_cold) | extracted | trip | met |
-| input_stage_zin_10meg | max 50 ohm | 33.33 | 44.25 (ff_hot) | extracted | input | met |
+| input_stage_zin_10meg | max 50 ohm | 33.32 | 44.25 (ff_hot) | extracted | input | met |
 
-Each row that is missed, and each part that is not built (the behavioural
-model, the datasheet and the planted fault that moves a model figure), stands
-in `signoff/pending` with its reason, so run R5 ends in SIGNOFF OPEN for
-`signoff/meltot.toml`. The pending list also holds three cases found at
-crossed corners outside the sign-off corners (design notes, section 6). No
-bench falls back to a transient operating point at the sign-off corners.
+Each row that is missed, and each part that is not finished, stands in
+`signoff/pending` with its reason. The pending list also holds three cases
+found at crossed corners outside the sign-off corners (design notes,
+section 6), the range ratio under mismatch, which is not built yet, and the
+blind time of `e_out` after a live range change or DAC step (design notes
+3.23).
 
 ## 3 Use
 
@@ -166,8 +184,10 @@ and `doc/model_spectrum.png`.
 
 `.ci/run` installs what the project uses and runs `make check`, then prints
 `signoff/pending`. Run R5 took 34 minutes 7 seconds on 8 cores alone on the
-machine, 4 minutes over the 30 minutes planned for CI; the power-up bench's
-probe search (38 core-minutes) and the ToT bench (36) are its largest parts.
+machine (258 core-minutes). Run R8, with the behavioural model's bench and
+its planted fault added, took 62 minutes on 8 cores shared with other
+simulations, 295 CPU-minutes of user time, against the 30 minutes planned
+for CI on 8 cores; `signoff/pending` holds that line.
 
 ## 4 Files
 
