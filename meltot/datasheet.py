@@ -4,7 +4,6 @@
 
 import json
 import re
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from meltot import MeasurementError
-from meltot import edges, linearity, model, model_bench, post, report, waveform
+from meltot import edges, linearity, model, model_bench, post, report, sweeps, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -296,16 +295,6 @@ def fill(text, blocks, command):
     return MARKER.sub(body, text)
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
-
-
 def build(signoff, sweeps_doc, doc, run, command):
     folders = run_folders(signoff)
     tt = folders["meltot"]
@@ -325,7 +314,7 @@ def build(signoff, sweeps_doc, doc, run, command):
         need(Path(sweeps_doc) / name)
 
     runs = {name: f"signoff/{name}.toml" for name in CONFIGS}
-    stamp = f"{run}, written at {commit()}"
+    stamp = f"{run}, written at {sweeps.commit()}"
     run_line = textwrap.wrap(f"From {stamp}. The Run column names the configuration whose run made each figure, "
                              f"read from ``{folders['meltot'] / 'values.csv'}`` and ``{folders['core'] / 'values.csv'}``.", 78)
 
