@@ -13,8 +13,8 @@
 vloop   boost cg 0
 xtdisc  vdd 0 vt vth_t t_out nb pb                          meltot_timing_disc
 
-* A threshold set once must stay valid while the code, the supply (5 % about
-* the corner's, within 1.62 to 1.98 V) and the temperature move.
+* The spread of idle vt while the code, the supply (5 % about the corner's,
+* within 1.62 to 1.98 V) and the temperature move.
 .control
 setplot new
 set store = $curplot

@@ -53,7 +53,8 @@ Pin            Direction    Function
 vdd, vss       supply       1.62 to 1.98 V, ground
 in             analog in    SiPM anode; the signal current flows into the pin
 ibias          bias in      10 uA reference current into the pin
-vth_t          analog in    timing threshold, set against the idle level of ``vt``
+vth_t          analog in    timing threshold, set at the 80 fC level below idle ``vt`` at
+                            the operating supply and temperature
 vth_e          analog in    integrator baseline and energy threshold
 range          digital in   0: 0.16 to 16 pC, 1: 1.28 to 128 pC
 dac0 ... dac5  digital in   overvoltage trim code, dac5 the MSB
@@ -74,8 +75,10 @@ Condition                   Value
 Supply                      1.62 to 1.98 V, 1.80 V typical
 Temperature                 -20 to 85 C, 27 C typical
 Bias current (ibias)        10 uA into the pin
-Timing threshold (vth_t)    the lowest level of ``vt`` after 80 fC (half a pixel), found
-                            by a run of each bench at its own corner
+Timing threshold (vth_t)    the lowest level of ``vt`` after 80 fC (half a pixel) at the
+                            operating supply and temperature, set again whenever either
+                            moves. A threshold set at 27 C and 1.8 V and then held failed
+                            to fire on one pixel with ff devices at -20 C and 1.98 V.
 Energy threshold (vth_e)    vdd - 0.3 V
 Range                       0 (low) or 1 (high), static during a pulse
 DAC code                    32 unless a bench sweeps it (0, 32 and 63, or all 64 codes)
@@ -116,6 +119,11 @@ The power-up bench ramps the supply and the bias current from 0 in 1 us. The
 channel is up when the input terminal lies within 2 mV of its final value,
 both outputs are low and the integrator sits at its baseline, in both
 ranges. The table gives the time from the start of the ramp.
+
+The time holds for a channel that starts discharged. After a supply
+interruption of a few microseconds, ``e_out`` stays high in the low range
+long after the supply returns, until the holder's watchdog restores the
+baseline, as after a live range change (section 4.2).
 
 .. generated: powerup
 

@@ -280,7 +280,8 @@ and the jitter estimate (42 to 80 ps). Its findings are below.
 The channel with its drawn core was reviewed after it landed: the netlists
 were read, the power-up, pile-up and input impedance runs were plotted, and
 the continuous-integration run was repeated on a clean clone. The findings
-on the energy path are below; each names the run that covers it.
+on the energy path, and D1 on the documents, are below; each names the run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +315,10 @@ on the energy path are below; each names the run that covers it.
        eight large units set the 8:1 ratio, is being designed; it changes
        the energy path's architecture and gets its own review first.
      - none yet
+   * - D1
+     - ``vth_t`` set at 27 C, 1.8 V and held missed one pixel at ff, -20 C,
+       1.98 V; after a supply interruption ``e_out`` stayed high long in the
+       low range.
+     - low
+     - Datasheet sections 3 and 4.1 state both.
+     - none

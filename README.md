@@ -57,7 +57,7 @@ The pins are listed in the table below, in the order of the top cell
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | in | analog in | SiPM anode; signal current flows into the pin |
 | ibias | bias in | 10 uA reference current into the pin |
-| vth_t | analog in | timing threshold, set against the idle level of `vt` |
+| vth_t | analog in | timing threshold, set at the 80 fC level below idle `vt` at the operating supply and temperature |
 | vth_e | analog in | integrator baseline and energy threshold (vdd - 0.3 V in the benches) |
 | range | digital in | 0: 0.16 to 16 pC; 1: 1.28 to 128 pC |
 | dac0 ... dac5 | digital in | overvoltage trim code, dac5 the MSB |
